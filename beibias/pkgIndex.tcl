@@ -1,0 +1,6 @@
+package ifneeded beibias 0.1 [list apply {{dir} {
+    source [file join $dir kit.tcl]
+    source [file join $dir magic.tcl]
+    source [file join $dir layout.tcl]
+    package provide beibias 0.1
+}} $dir]
