@@ -18,8 +18,11 @@ proc beibias::paint::start {cell} {
 }
 
 # Fails the script on any Magic DRC error, so that a broken leaf is never saved.
+# Magic marks an error beside the failing edge and lists only errors inside
+# the box, so the box is grown past the cell first.
 proc beibias::paint::drc_clean {cell} {
     select top cell
+    box grow c 2um
     drc on
     drc check
     drc catchup

@@ -1,0 +1,160 @@
+Design review
+=============
+
+The plan of the bias100n block was examined by reviewers who had no part in
+writing it. Concrete cases were worked for each suspected fault, some with short
+ngspice runs on the kit, and only faults that a case could show were reported.
+We corrected the plan for every finding and fill in the last column of the table
+as the parts that carry each test are built.
+
+Findings S1 and S2 came from a second reading of the plan against the
+specification, in which nothing was simulated. Each was then checked as its row
+describes, and both were entered because they held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The CTAT diode is biased by the PTAT core, so with R2 in rhigh the
+       output current spans 2.88 over corners and temperature even at the best
+       weight and with ideal sources, against 2.67 allowed.
+     - High
+     - R1 stays rhigh and R2 is made of rppd, which brings the span to 2.03
+       with 24 % PTAT. An rppd segment is added as a sixth leaf cell.
+     - The dc bench on the schematic at all 210 iout conditions, with a spread
+       of at most 2.3. It comes with the sizing of the block, not built yet.
+   * - R2
+     - With a filter τ of 60 µs at tt the outputs need 611 to 705 µs to settle
+       within 5 % at ss_wcs_cold and 1.08 V, even with an ideal core.
+     - High
+     - R_f and C_f are sized from a large-signal run at ss_wcs_cold and
+       ff_wcs_hot at 1.08 V and the lowest current. C_f of about 3 pF with R_f
+       of about 5 MΩ settles in 176 µs and 135 µs at those corners.
+     - The start-up bench in both cases at ss_wcs_cold and ff_wcs_hot at
+       1.08 V on the schematic. It comes with the start-up bench, not built
+       yet.
+   * - R3
+     - The outputs are series stacks of 20 to 40 µm, beyond the 10 µm end of
+       the table, and their upper fingers run at low VDS with a raised source,
+       which no single-device table describes.
+     - High
+     - Unit tables sweep stacks of 1 to 5 leaf fingers at VDS of 0.2, 0.6 and
+       1.0 V with VGS from −0.3 V. Weak inversion is looked up by ID/W, and a
+       stack counts as one device in the noise check.
+     - A stack lookup against a direct op of a stack of the leaf finger, a
+       negative-VGS lookup at 125 °C, and device noise cases for stacks of 3
+       and 5 fingers. These come with the tables part and the noise check, not
+       built yet.
+   * - R4
+     - A bare mirror finger or dummy has no tap of its own, so it breaks the
+       latch-up rules LU.a and LU.b and leaves an NWell that LVS cannot label.
+     - High
+     - Leaf cells are signed off only inside test tiles, where fingers and
+       dummies sit within guard-ring segments and the passives form resistor
+       strings and capacitor arrays.
+     - Built. The leaf cells appear only inside tile_pmos, tile_nmos,
+       tile_rhigh, tile_rppd and tile_cmim, and drc, lvs and pex pass on all
+       five tiles in ``signoff run signoff/bias100n.toml``.
+   * - R5
+     - At ss, 125 °C and 1.08 V the bias-line diode needs up to 0.91 V of VSG,
+       which leaves 0.17 to 0.21 V for the NMOS sink, and a sink of gm/ID 8.7
+       then changes by 14 % across the supply.
+     - High
+     - The worst diode VSG plus the minimum sink VDS must stay within 1.03 V,
+       sinks run in weak inversion with large area, and the core mirror gets
+       longer channels or cascodes to keep its line change within 2 %. The
+       sizing report prints a headroom margin for each stack and fails when one
+       is negative.
+     - The line bench at ss_bcs_cold with the temperature at 125 °C, and a
+       sizing test with a planted negative headroom margin. These come with
+       the sizing and the line bench, not built yet.
+   * - R6
+     - Under a layout fault an .ic on an unlabelled inner net is ignored with a
+       warning, so the forced case starts from the operating point and the
+       opened start-up branch passes startup_current.
+     - High
+     - The forced nets are labelled on metal in the top cell. The bench reads
+       each forced net at t = 0, prints iout_final_na as 0 where the force did
+       not take, and voids the run on any ngspice warning about an .ic.
+     - The start-up fault must fail spec:startup_current at tt from the forced
+       case. This comes with the start-up bench and its fault, not built yet.
+   * - R7
+     - When the table builder and the predictor share the gate-area term, a
+       W/L patch there divides in one place and multiplies in the other, and
+       the prediction still agrees with .noise.
+     - Medium
+     - The table header holds the swept W and L, and the builder normalises to
+       unit gate area once. S2 moves the planted fault out of the shared term
+       into a term of the predictor alone.
+     - The flicker fault entry caught in CI, and a table test that holds
+       flicker per unit area at L of 0.5 µm and 4 µm within 2×. These come
+       with the tables part and the noise check, not built yet.
+   * - R8
+     - The kit adds 4 nm of width and 2 nm of length error to each finger with
+       no area scaling, and narrow fingers raise the output σ to 0.79 to
+       0.91 %.
+     - Medium
+     - σ is budgeted with the full formula of the kit, and fingers are at
+       least 1 µm wide.
+     - Built in part, with leaf fingers 1 µm (PMOS) and 2 µm (NMOS) wide. The
+       300-sample Monte Carlo run on the finger netlist (σ at most 0.7 %) comes
+       with the Monte Carlo bench, not built yet.
+   * - R9
+     - The supply row runs at all seven corners at 27 °C, and at ss_bcs the
+       summed current is 1.52 to 1.59 times tt, so 300 nA at tt becomes 456 to
+       477 nA rather than the 400 nA of the budget.
+     - Medium
+     - The tt budget is at most 285 nA, from an explicit branch list and the
+       worst corner factor of the chosen design.
+     - isupply_na at all seven corners on the schematic. This comes with the
+       dc bench, not built yet.
+   * - R10
+     - A prediction off by a factor of 2 or 3 is only flagged in the sizing
+       report, and CI still passes.
+     - Medium
+     - For each kind of predicted figure a tcltest case at one point fails
+       when prediction and bench differ by more than the stated tolerance.
+     - A tcltest case for each kind of predicted figure at tt and 27 °C, with
+       a planted factor-2 case and a missing bench value that must both fail.
+       This comes with the sizing report, not built yet.
+   * - R11
+     - The exact constants give 4.0578 nV/√Hz for 1 kΩ at 25 °C, which rounds
+       to 4.06 and not to the printed 4.05.
+     - Low
+     - The test holds the printed value as a truncation, in [4.05, 4.06), with
+       the exact constants and 298.15 K, and states this.
+     - The calculator suite with unaltered constants, holding 4.05 nV/√Hz in
+       [4.05, 4.06). This comes with the noise calculator, not built yet.
+   * - S1
+     - The line row is measured only with the outputs at 0.4 V, the easiest
+       headroom. At 1.08 V an output at 0.6 V has less VSD, so a block at
+       4.5 % at 0.4 V can pass and still exceed 5 % at 0.6 V, and the iout row
+       (60 to 160 nA) does not catch this.
+     - Medium
+     - The line bench also steps vout to 0.2 V and 0.6 V and holds the worst
+       change to 5 %, a rule written into its pending row. A probe of the
+       output stage (benches/probes/output_line.sp, stacks of four 1 µm by
+       10 µm PMOS leaf fingers mirrored 1:1, 150 nA, ss, 125 °C) moved by
+       0.09 % at 0.4 V and 0.21 % at 0.6 V from 1.08 V to 1.32 V, with a VSG
+       of 0.754 V. The output stage alone is far inside the limit, but the
+       effect is real and the row must hold at each output voltage.
+     - The line bench, not built yet.
+   * - S2
+     - With the W/L fault planted in the gate-area term shared by the table
+       builder and the predictor, the error cancels exactly for stacks of 3
+       and 5 fingers on the unit-table grid. Between grid points a residue of
+       about 1.19 in noise current remains (less with log interpolation),
+       inside the 1.3 tolerance, so the device noise check passes with the
+       fault in.
+     - High, since the statement of work requires this fault to be caught.
+     - The predictor gets a W·L term of its own, apart from the normalisation
+       in the table builder, and the fault patch goes into the predictor term
+       only. The table test of R7 stays to catch errors in the builder.
+     - The flicker fault entry in signoff/bias100n.toml, caught by the device
+       noise check. This comes with the noise check, not built yet.

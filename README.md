@@ -1,0 +1,43 @@
+# beibias
+
+beibias is a Tcl tool that sizes a nanopower current reference and its bias mirrors on IHP SG13G2 from per-corner gm/ID and noise tables, writes the netlist and tiles the layout from leaf cells that we draw. It is proved on bias100n, a beta-multiplier reference with a filtered bias line and eight 100 nA outputs, signed off after extraction.
+
+The tool runs in tclsh 8.6 with tcllib, and its layout part in Magic's Tcl shell. It reads the kit from $PDK_ROOT and sets PDK=ihp-sg13g2 for every run it starts, because $PDK on this machine names another kit.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | paints the leaf cells, tiles the test tiles and writes their GDS under build/gds |
+| `make test` | builds as `make` does, runs the tcltest suites (tests/all.tcl) and `signoff run signoff/bias100n.toml` |
+| `make probes` | runs the short decks of benches/probes, whose figures the notes in doc/ quote |
+
+tests/all.tcl ends with a line "N passed, M failed". A failing case that is listed under misses: in signoff/pending is printed apart and does not fail the run.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| tclsh 8.6 with tcllib and tcltest | beibias and its tests |
+| Magic 8.3 with the kit's ihp-sg13g2.magicrc | leaf cells, tiling, extraction in the tests |
+| KLayout's Python module ($PYTHON_EXE) | the resistor layers that Magic leaves out of its GDS |
+| ngspice 45 with the kit's .spiceinit | benches and probes |
+| netgen | LVS, run by signoff |
+| signoff | the project's sign-off |
+
+signoff is the sign-off of the project. It runs the kit's DRC and LVS decks, extracts parasitics and holds the figures against the specification table in signoff/bias100n.limits.toml, a copy of the locked file. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which also lists every part that is not built yet.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| beibias/ | the Tcl package, its command beibias/beibias and the Magic and KLayout steps under beibias/layout |
+| cells/ | leaf-cell paint scripts and their .mag views (cells/leaf), tile schematics, the tile list |
+| benches/ | ngspice decks; benches/probes holds the short runs behind figures in the notes |
+| signoff/ | configuration, locked limits, pending list |
+| tests/ | tcltest suites, tests/cases (own inputs), tests/fixtures (taken from elsewhere), tests/faults (patches) |
+| doc/ | design notes and the design review table |
+
+## Notes on CI
+
+.ci/run checks that every tool is on the machine, installs make, git, tcl, tcllib and KLayout with apt and KLayout's Python module with pip where they are missing, builds every layout from source (`make clean`, `make`), runs `make test` and prints signoff/pending. It stops with a message where ngspice, Magic, netgen or signoff is missing. Debian has no Magic package, and its ngspice (44.2) and netgen (1.5.133) are older than the builds on this machine, while the kit's Magic files ask for Magic 8.3.613 or newer.
