@@ -139,7 +139,7 @@ describes, and both were entered because they held for the plan.
      - Medium
      - The line bench also steps vout to 0.2 V and 0.6 V and holds the worst
        change to 5 %, a rule written into its pending row. A probe of the
-       output stage (benches/probes/output_line.sp, stacks of four 1 µm by
+       output stage (benches/probes/output_line.sp in ``make probes``, stacks of four 1 µm by
        10 µm PMOS leaf fingers mirrored 1:1, 150 nA, ss, 125 °C) moved by
        0.09 % at 0.4 V and 0.21 % at 0.6 V from 1.08 V to 1.32 V, with a VSG
        of 0.754 V. The output stage alone is far inside the limit, but the

@@ -1,12 +1,16 @@
-# Runs every tests/*.test in its own tclsh and sums the results. Cases named
-# under misses: in signoff/pending are reported apart and do not fail the run.
 set tests [file dirname [file normalize [info script]]]
-set root [file dirname $tests]
+set pending [file join [file dirname $tests] signoff pending]
+if {[lindex $argv 0] eq "--folder"} {
+    lassign $argv - tests pending
+    set argv [lrange $argv 3 end]
+    set argc [llength $argv]
+}
 
 proc listed_misses {pending} {
     set misses {}
     if {![file exists $pending]} {
-        return $misses
+        puts "no pending list at $pending"
+        exit 1
     }
     set channel [open $pending]
     foreach line [split [read $channel] \n] {
@@ -18,7 +22,8 @@ proc listed_misses {pending} {
     return $misses
 }
 
-set misses [listed_misses [file join $root signoff pending]]
+# Cases named under misses: in the pending list are reported apart.
+set misses [listed_misses $pending]
 set passed {}
 set failed {}
 set files [lsort [glob -directory $tests *.test]]

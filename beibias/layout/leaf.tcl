@@ -1,7 +1,5 @@
-# LEAF-CELL GEOMETRY
-# The paint scripts under cells/leaf and the tiler both read these numbers,
-# so a change of unit size moves the wiring with it. Lengths are in microns.
-
+# LEAF-CELL UNITS
+# The paint scripts and the tiler both read these, in microns.
 namespace eval beibias::leaf {
     variable units {
         pmos_finger   {kind pmos width 1.0 length 10.0}

@@ -1,10 +1,9 @@
-# PAINT HELPERS FOR MAGIC
-# Coordinates are in microns. Every leaf script and the tiler use these.
-
+# PAINT HELPERS
 namespace eval beibias::paint {
     namespace export rect
 }
 
+# coordinates in microns
 proc beibias::paint::rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer

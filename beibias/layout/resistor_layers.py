@@ -1,9 +1,3 @@
-"""Adds the resistor layers that Magic leaves out of its GDS.
-
-Magic writes rhigh and rppd bodies without EXTBlock and rhigh without nSD.
-Each named resistor cell gets both over its pSD area, as the kit's devices
-have them, and every other cell is copied unchanged.
-"""
 import sys
 
 import klayout.db as db
@@ -12,6 +6,9 @@ PSD = (14, 0)
 NSD = (7, 0)
 EXTBLOCK = (111, 0)
 POLYRES = (128, 0)
+
+# Magic writes rhigh and rppd without EXTBlock, and rhigh without nSD. They go
+# over the segment's pSD area, as on the kit's own devices.
 ADDED = {
     "rhigh_segment": [NSD, EXTBLOCK],
     "rppd_segment": [EXTBLOCK],

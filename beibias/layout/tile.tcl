@@ -1,6 +1,5 @@
 # TILER
-# Runs in Magic. Places leaf cells from the leaf folder, wires them and labels
-# the ports on metal in the top cell. Lengths are in microns.
+# Runs inside Magic only. Lengths are in microns.
 
 source [file join [file dirname [info script]] paint.tcl]
 source [file join [file dirname [info script]] leaf.tcl]
@@ -9,11 +8,6 @@ namespace eval beibias::tile {
     namespace import ::beibias::paint::rect
     variable leaf_folder [expr {[info exists ::leaf_folder] ? $::leaf_folder : "cells/leaf"}]
     variable clearance 0.8   ;# content to the inner edge of a guard ring
-}
-
-proc beibias::tile::leaf_folder {folder} {
-    variable leaf_folder
-    set leaf_folder $folder
 }
 
 # Place a leaf with its own origin at (x, y).
@@ -150,7 +144,6 @@ proc beibias::tile::mos_tile {name kind series parallel} {
         for {set k 0} {$k < $series} {incr k} {
             set row [expr {1 + $branch * $series + $k}]
             set y [expr {$row * $pitch}]
-            set entry [expr {$k % 2 == 0 ? "left" : "right"}]
             set exit [expr {$k % 2 == 0 ? "right" : "left"}]
 
             # inner node to the next finger of the branch
@@ -159,10 +152,10 @@ proc beibias::tile::mos_tile {name kind series parallel} {
                 rect m1 $x [expr {$y + 0.02}] [expr {$x + 0.16}] [expr {$y + $pitch + $width - 0.02}]
             }
             if {$k == 0} {
-                bus_stub $source_bus $y $width $source $right left
+                bus_stub $source_bus $y $width $source left
             }
             if {$k == $series - 1} {
-                bus_stub $drain_bus $y $width [dict get $contact_x $exit] $right $exit
+                bus_stub $drain_bus $y $width [dict get $contact_x $exit] $exit
             }
         }
     }
@@ -174,7 +167,7 @@ proc beibias::tile::mos_tile {name kind series parallel} {
     rect m2 [lindex $drain_bus 0] $bus_low [lindex $drain_bus 1] $bus_high
 
     # gate spine
-    set middle [snap [expr {($right) / 2.0}]]
+    set middle [snap [expr {$right / 2.0}]]
     rect m1 [expr {$middle - 0.15}] [expr {$pitch + $strap_bottom}] \
         [expr {$middle + 0.15}] [expr {$count * $pitch + $strap_top}]
 
@@ -186,7 +179,6 @@ proc beibias::tile::mos_tile {name kind series parallel} {
     set ring [guard_ring $tap $x1 $y1 $x2 $y2]
     set ring_top [dict get $ring top]
     set ring_bottom [dict get $ring bottom]
-    set thickness [dict get $ring thickness]
     rect m1 $source [expr {$ring_bottom + 0.12}] [expr {$source + 0.16}] 0.02
     rect m1 $source [expr {$top_row * $pitch + $strap_top - 0.01}] \
         [expr {$source + 0.16}] [expr {$ring_top - 0.12}]
@@ -201,7 +193,7 @@ proc beibias::tile::mos_tile {name kind series parallel} {
 }
 
 # A Metal1 stub from a contact column to a Metal2 bus, with a via at the bus.
-proc beibias::tile::bus_stub {bus y width contact right side} {
+proc beibias::tile::bus_stub {bus y width contact side} {
     lassign $bus bus_left bus_right
     set low [expr {$y + $width / 2.0 - 0.15}]
     set high [expr {$y + $width / 2.0 + 0.15}]

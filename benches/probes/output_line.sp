@@ -1,6 +1,5 @@
 output stage line change at two output voltages
-* A diode stack of four PMOS leaf fingers mirrored 1:1 into an output stack,
-* at ss and 125 C with 150 nA, the top of the output band.
+* 150 nA at ss and 125 C is the top of the output band
 .lib cornerMOSlv.lib mos_ss
 .param supply=1.2 vout=0.4
 vdd vdd 0 {supply}

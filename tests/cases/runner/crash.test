@@ -1,0 +1,4 @@
+package require tcltest
+namespace import ::tcltest::*
+
+error "suite stops before any case"
