@@ -48,3 +48,13 @@ proc beibias::kit::spiceinit {} {
     }
     return $path
 }
+
+# A file that cannot be read gives an empty text.
+proc beibias::read_file {path} {
+    if {[catch {open $path} channel]} {
+        return ""
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}

@@ -10,14 +10,20 @@ proc beibias::layout::leaf {scripts folder} {
     }
 }
 
-# Builds the tiles that a Magic script describes, then adds the resistor
-# layers to each GDS under build/gds.
-proc beibias::layout::tiles {script names leaf} {
+# Builds the tiles that a Magic script writes to build/tiles, then adds the
+# resistor layers to each GDS under build/gds.
+proc beibias::layout::tiles {script leaf} {
+    file delete -force build/tiles build/gds
     beibias::magic::run "set leaf_folder [list $leaf]; source [list $script]" build/logs/tiles.log
-    file mkdir build/gds
-    foreach name $names {
-        resistor_layers build/tiles/$name.gds build/gds/$name.gds
+    set written [lsort [glob -nocomplain build/tiles/*.gds]]
+    if {[llength $written] == 0} {
+        error "$script wrote no GDS to build/tiles"
     }
+    file mkdir build/gds
+    foreach gds $written {
+        resistor_layers $gds [file join build gds [file tail $gds]]
+    }
+    return [lmap gds $written {file rootname [file tail $gds]}]
 }
 
 proc beibias::layout::resistor_layers {source target} {

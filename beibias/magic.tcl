@@ -20,20 +20,11 @@ quit -noprompt
         exec magic -dnull -noconsole -rcfile $rc $wrapper < /dev/null > $log 2>@1
     } output options]
     if {$status} {
-        set reason [lsearch -inline -all [split [read_file $log] \n] "beibias: *"]
+        set reason [lsearch -inline -all [split [beibias::read_file $log] \n] "beibias: *"]
         if {$reason eq ""} {
             set reason [lindex [split [dict get $options -errorinfo] \n] 0]
         }
         error "magic failed ([join $reason {; }]); log in $log"
     }
     return $log
-}
-
-proc beibias::magic::read_file {path} {
-    if {[catch {open $path} channel]} {
-        return ""
-    }
-    set text [read $channel]
-    close $channel
-    return $text
 }

@@ -18,7 +18,10 @@ proc beibias::spice::run {deck folder {expected {}}} {
     set status [catch {exec ngspice -b $name > ngspice.log 2>@1} output]
     cd $here
 
-    set text [beibias::magic::read_file $log]
+    if {![file exists $log]} {
+        error "ngspice left no log in $folder"
+    }
+    set text [beibias::read_file $log]
     if {$status} {
         error "ngspice failed in $folder: [first_error $text $output]"
     }
