@@ -7,6 +7,12 @@ proc beibias::spice::run {deck folder {expected {}}} {
     if {![file exists $deck]} {
         error "deck $deck is missing"
     }
+
+    # The run folder is emptied first, so only one under build/ is taken.
+    if {[lindex [file split $folder] 0] ne "build" || [llength [file split $folder]] < 2} {
+        error "run folder $folder is not under build/"
+    }
+    file delete -force $folder
     file mkdir $folder
     set name [file tail $deck]
     file copy -force $deck [file join $folder $name]
@@ -18,9 +24,6 @@ proc beibias::spice::run {deck folder {expected {}}} {
     set status [catch {exec ngspice -b $name > ngspice.log 2>@1} output]
     cd $here
 
-    if {![file exists $log]} {
-        error "ngspice left no log in $folder"
-    }
     set text [beibias::read_file $log]
     if {$status} {
         error "ngspice failed in $folder: [first_error $text $output]"

@@ -36,4 +36,8 @@ test deck-missing {a missing deck fails} -body {
     beibias::spice::run [file join $folder nothere.sp] [file join $folder nothere]
 } -returnCodes error -result "deck build/tests/spice/nothere.sp is missing"
 
+test folder-outside-build {a run folder outside build/ is refused before anything is deleted} -body {
+    beibias::spice::run [file join $folder divider.sp] tests
+} -returnCodes error -result {run folder tests is not under build/}
+
 cleanupTests
