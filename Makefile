@@ -2,7 +2,7 @@ BEIBIAS := tclsh beibias/beibias
 CONFIG := signoff/bias100n.toml
 PROBES := $(basename $(notdir $(wildcard benches/probes/*.sp)))
 
-.PHONY: all leaf tiles test probes clean
+.PHONY: all leaf tiles tables test probes clean
 
 all: tiles
 
@@ -12,7 +12,11 @@ leaf:
 tiles: leaf
 	$(BEIBIAS) tiles
 
-test: all
+# Sweeps and per-corner tables under build/tables, on every core.
+tables:
+	$(BEIBIAS) tables
+
+test: all tables
 	tclsh tests/all.tcl
 	signoff run $(CONFIG)
 

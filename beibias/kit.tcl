@@ -49,6 +49,36 @@ proc beibias::kit::spiceinit {} {
     return $path
 }
 
+proc beibias::kit::models {} {
+    set path [file join [root] libs.tech ngspice models]
+    if {![file isdirectory $path]} {
+        error "kit [set [namespace current]::name] has no ngspice models at $path"
+    }
+    return $path
+}
+
+# Process corners of the low-voltage MOS devices, read from the sections of
+# cornerMOSlv.lib (mos_tt and so on, without the mismatch and stat ones).
+proc beibias::kit::corners {} {
+    set path [file join [models] cornerMOSlv.lib]
+    set text [beibias::read_file $path]
+    set corners [regexp -all -inline -line -nocase {^\s*\.lib\s+mos_([a-z]+)\s*$} $text]
+    set corners [lsort -unique [lmap {- corner} $corners {string tolower $corner}]]
+    if {[llength $corners] == 0} {
+        error "no process corners found in $path"
+    }
+    return $corners
+}
+
+# The .lib line that selects a process corner.
+proc beibias::kit::mos_corner {corner} {
+    set known [corners]
+    if {$corner ni $known} {
+        error "unknown process corner '$corner': cornerMOSlv.lib has [join $known {, }]"
+    }
+    return ".lib cornerMOSlv.lib mos_$corner"
+}
+
 # A file that cannot be read gives an empty text.
 proc beibias::read_file {path} {
     if {[catch {open $path} channel]} {
@@ -57,4 +87,15 @@ proc beibias::read_file {path} {
     set text [read $channel]
     close $channel
     return $text
+}
+
+# A number that can enter a sum: no NaN, no infinity, no overflow.
+proc beibias::finite {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    if {[catch {expr {abs($value) < Inf}} finite]} {
+        return 0
+    }
+    return $finite
 }

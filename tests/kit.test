@@ -41,4 +41,28 @@ test kit-files {the kit gives Magic's start-up file and ngspice's .spiceinit} -b
     list [file exists [beibias::kit::magicrc]] [file exists [beibias::kit::spiceinit]]
 } -result {1 1}
 
+test corners-read {the process corners are read from cornerMOSlv.lib} -body {
+    beibias::kit::corners
+} -result {ff fs sf ss tt}
+
+test corner-unknown {an unknown corner stops with the known ones} -body {
+    beibias::kit::mos_corner nocorner
+} -returnCodes error -result {unknown process corner 'nocorner': cornerMOSlv.lib has ff, fs, sf, ss, tt}
+
+test corner-line {a known corner gives its .lib line} -body {
+    beibias::kit::mos_corner sf
+} -result {.lib cornerMOSlv.lib mos_sf}
+
+test corners-none {a corner file without sections stops} -setup {
+    set saved $env(PDK_ROOT)
+    set root [scratch kit_empty]
+    file mkdir $root/ihp-sg13g2/libs.tech/ngspice/models
+    close [open $root/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib w]
+    set env(PDK_ROOT) $root
+} -body {
+    beibias::kit::corners
+} -cleanup {
+    set env(PDK_ROOT) $saved
+} -returnCodes error -match glob -result {no process corners found in */cornerMOSlv.lib}
+
 cleanupTests

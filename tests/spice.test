@@ -27,6 +27,15 @@ test figure-empty {a figure printed with an empty value fails} -body {
     beibias::spice::figures "gm_id = \n"
 } -returnCodes error -result {unparsed value for gm_id: ''}
 
+test figure-nan {a figure printed as nan fails, although Tcl reads it as a double} -body {
+    beibias::spice::figures "vb = nan\n"
+} -returnCodes error -result {unparsed value for vb: 'nan'}
+
+test figure-garbled-run {a garbled figure in a run names the run folder} -body {
+    set path [deck garbled "garbled\nv1 a 0 1\n.control\nop\necho \"vb = 1.2.3\"\n.endc\n.end"]
+    beibias::spice::run $path [file join $folder garbled] vb
+} -returnCodes error -result {ngspice run in build/tests/spice/garbled: unparsed value for vb: '1.2.3'}
+
 test run-error {an ngspice error line fails the run} -body {
     set path [deck broken "broken\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x=v(nothere)\necho \"x = \$&x\"\n.endc\n.end"]
     beibias::spice::run $path [file join $folder broken] x
@@ -39,5 +48,32 @@ test deck-missing {a missing deck fails} -body {
 test folder-outside-build {a run folder outside build/ is refused before anything is deleted} -body {
     beibias::spice::run [file join $folder divider.sp] tests
 } -returnCodes error -result {run folder tests is not under build/}
+
+# STEP COUNT AND PARALLEL RUNS
+set three [deck three "three ops\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nop\nop\necho \"done = 1\"\n.endc\n.end"]
+
+test steps-within {a run of exactly its step count passes} -body {
+    beibias::spice::run $three [file join $folder three_ok] done 3
+} -result {done 1}
+
+test steps-past {a run past its step count is stopped and names its folder} -body {
+    beibias::spice::run $three [file join $folder three_stopped] done 2
+} -returnCodes error -result {ngspice run in build/tests/spice/three_stopped went past its step count of 2 analyses}
+
+test batch-order {parallel runs come back in job order whatever order they end in} -body {
+    set slow [deck slow "slow\nv1 a 0 1\nr1 a 0 1k\n.control\nlet k=0\nwhile k < 200\nop\nlet k=k+1\nend\necho \"which = 1\"\n.endc\n.end"]
+    set fast [deck fast "fast\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"which = 2\"\n.endc\n.end"]
+    set results [beibias::spice::batch [list \
+        [dict create deck $slow folder [file join $folder order_slow] expected which] \
+        [dict create deck $fast folder [file join $folder order_fast] expected which]] 2]
+    lmap result $results {dict get $result figures which}
+} -result {1 2}
+
+test batch-failure {one failed run fails the batch and names its folder} -body {
+    set broken [file join $folder broken.sp]
+    beibias::spice::batch [list \
+        [dict create deck $three folder [file join $folder batch_good]] \
+        [dict create deck $broken folder [file join $folder batch_broken] expected x]] 2
+} -returnCodes error -match glob -result {ngspice reported an error in build/tests/spice/batch_broken: *}
 
 cleanupTests

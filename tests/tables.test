@@ -1,0 +1,268 @@
+source [file join [file dirname [info script]] helpers.tcl]
+
+set folder [scratch tables]
+set cases tests/cases/tables
+set boltzmann 1.380649e-23
+set charge 1.602176634e-19
+
+proc within {value reference tolerance} {
+    set error [expr {abs($value / $reference - 1.0)}]
+    if {$error > $tolerance} {
+        return "off by [format %.2f [expr {100 * $error}]] %: $value against $reference"
+    }
+    return ok
+}
+
+# The small case table with its blocks and rows in reverse order.
+proc reversed_table {source target} {
+    set head {}
+    set blocks {}
+    foreach line [split [string trim [beibias::read_file $source]] \n] {
+        if {[string match "block *" $line]} {
+            lappend blocks [list $line]
+        } elseif {[string is double -strict [lindex $line 0]]} {
+            lset blocks end [linsert [lindex $blocks end] 1 $line]
+        } else {
+            lappend head $line
+        }
+    }
+    set channel [open $target w]
+    puts $channel [join [concat $head {*}[lreverse $blocks]] \n]
+    close $channel
+    return $target
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+set small [beibias::tables::read_table $cases/small.table]
+set reversed [beibias::tables::read_table [reversed_table $cases/small.table $folder/reversed.table]]
+
+# INTERPOLATION ON THE CASE TABLE
+# At l 2, vds 0.4 and ID/W 10^-7.5 each of the four blocks weighs 1/4. VGS
+# is 0.25, 0.29995, 0.23 and 0.27 in them (the l 4, vds 0.2 block sits 0.5995
+# of the way from 2e-9 to 2e-7), so 0.262487 V; gm/ID is 24, 22.8062, 24 and
+# 24, so 23.7015; the fit band is the least of the four, 1e5 Hz.
+test interpolation-hand {a point between every axis against the hand value} -body {
+    set values [beibias::tables::lookup_in $small 0.4 2 [expr {pow(10, -7.5)}]]
+    list [format %.6f [dict get $values vgs]] [format %.4f [dict get $values gm_id]] \
+        [dict get $values fit_hz]
+} -result {0.262487 23.7015 100000.0}
+
+test interpolation-grid {a point on every grid line returns its row} -body {
+    set values [beibias::tables::lookup_in $small 0.6 4 1e-8]
+    list [dict get $values vgs] [dict get $values gm_gds] [dict get $values gamma]
+} -result {0.22 54.0 0.66}
+
+test order-reversed {blocks and rows in reverse order give the same lookups} -body {
+    set points {{0.4 2 3e-8} {0.2 1 1e-9} {0.6 4 1e-7} {0.3 3 5e-9}}
+    set differ {}
+    foreach point $points {
+        set forward [beibias::tables::lookup_in $small {*}$point]
+        set backward [beibias::tables::lookup_in $reversed {*}$point]
+        dict for {key value} $forward {
+            if {abs($value - [dict get $backward $key]) > 1e-12 * abs($value)} {
+                lappend differ "$point $key"
+            }
+        }
+    }
+    set differ
+} -result {}
+
+# BOUNDS
+# The ID/W range of a point is that of its neighbour blocks, here 1e-9 to
+# 1e-7 at l 2 and vds 0.4.
+foreach {name arguments message} {
+    idw-low      {0.4 2 0.999e-9}  {, l 1, vds 0.2: ID/W 0.999e-9 A/um is below the least 1e-9 A/um}
+    idw-high     {0.4 2 1.001e-7}  {, l 1, vds 0.2: ID/W 1.001e-7 A/um is above the greatest 1e-7 A/um}
+    length-low   {0.4 0.999 1e-8}  {: l 0.999 is below the least l 1}
+    length-high  {0.4 4.004 1e-8}  {: l 4.004 is above the greatest l 4}
+    drain-low    {0.1998 2 1e-8}   {: vds 0.1998 is below the least vds 0.2}
+    drain-high   {0.6006 2 1e-8}   {: vds 0.6006 is above the greatest vds 0.6}
+    idw-negative {0.4 2 -1e-8}     {: ID/W '-1e-8' is not a positive number}
+    idw-nan      {0.4 2 nan}       {: ID/W 'nan' is not a positive number}
+} {
+    test bound-$name "a lookup just past a bound stops ($name)" -body {
+        beibias::tables::lookup_in $small {*}$arguments
+    } -returnCodes error -match glob -result "lookup*sg13_lv_nmos tt 27 C$message"
+}
+
+test bound-inside {the bounds themselves are inside the table} -body {
+    set values [beibias::tables::lookup_in $small 0.6 4 1e-7]
+    dict get $values vgs
+} -result 0.32
+
+test bound-names-block {a miss in one neighbour block names that block} -body {
+    beibias::tables::lookup_in $small 0.2 4 1.5e-10
+} -returnCodes error -result {lookup outside the table in sg13_lv_nmos tt 27 C, l 4, vds 0.2: ID/W 1.5e-10 A/um is below the least 2e-10 A/um}
+
+# READER
+test table-missing {a table that was never built stops with its path} -body {
+    beibias::tables::lookup general sg13_lv_nmos tt 85 0.6 1 1e-8
+} -returnCodes error -match glob -result {table build/tables/general/sg13_lv_nmos_tt_85.table is missing*}
+
+test table-short-row {a row with a value missing stops the reader} -body {
+    set text [string map {"0.20 1e-8 28 24 2e-10 1.0 0.7 1e8" "0.20 1e-8 28 24 2e-10 1.0 0.7"} \
+        [beibias::read_file $cases/small.table]]
+    beibias::tables::read_table [write_text $folder/short.table $text]
+} -returnCodes error -match glob -result {line 14 of *short.table holds 7 values where 8 belong}
+
+test table-garbled-value {a value that is no number stops the reader} -body {
+    set text [string map {"0.20 1e-8 28 24" "0.20 1e-8 28 nan"} [beibias::read_file $cases/small.table]]
+    beibias::tables::read_table [write_text $folder/garbled.table $text]
+} -returnCodes error -match glob -result {unparsed value 'nan' on line 14 of *}
+
+test table-rows-lost {a block that holds fewer rows than announced stops the reader} -body {
+    set text [string map {"0.30 1e-7 20 28 3e-10 1.0 0.8 1e7\n" ""} [beibias::read_file $cases/small.table]]
+    beibias::tables::read_table [write_text $folder/lost.table $text]
+} -returnCodes error -match glob -result {a block of * holds 2 rows where 3 are announced}
+
+test table-unknown-corner {a lookup at an unknown corner stops} -body {
+    beibias::tables::lookup general sg13_lv_nmos nocorner 27 0.6 1 1e-8
+} -returnCodes error -result {unknown process corner 'nocorner': cornerMOSlv.lib has ff, fs, sf, ss, tt}
+
+# NOISE FIT
+test fit-recovers {a spectrum of A/f^alpha + B gives back its terms} -body {
+    set frequencies $beibias::sweep::frequencies
+    set spectrum [lmap f $frequencies {expr {3e-20 / pow($f, 1.1) + 2e-25}}]
+    lassign [beibias::tables::fit $frequencies $spectrum] a alpha b top
+    list [within $a 3e-20 0.005] [format %.3f $alpha] [within $b 2e-25 0.005] $top
+} -result {ok 1.100 ok 1e8}
+
+test fit-drops-lift {a spectrum lifted at high frequency is fitted below the lift} -body {
+    set frequencies $beibias::sweep::frequencies
+    set spectrum [lmap f $frequencies {expr {1e-23 / $f + 2e-26 * (1 + ($f / 3e6) ** 2)}}]
+    lassign [beibias::tables::fit $frequencies $spectrum] a alpha b top
+    list [within $a 1e-23 0.01] [within $b 2e-26 0.01] $top
+} -result {ok ok 1e5}
+
+test fit-negative {a negative density stops the fit} -body {
+    beibias::tables::fit {1 10 100 1e3 1e4} {1e-20 1e-21 -1e-22 1e-23 1e-24}
+} -returnCodes error -match glob -result {*positive frequencies and densities*}
+
+test fit-short {too few frequencies stop the fit} -body {
+    beibias::tables::fit {1 10 100} {1e-20 1e-21 1e-22}
+} -returnCodes error -match glob -result {a noise fit needs at least 5 frequencies*}
+
+# BUILDER
+# Rows of a made-up NMOS: weak inversion near 25 per volt with a white floor
+# of 2qI, and a bottom row where leakage lifts the current again.
+proc made_up_rows {} {
+    set rows {}
+    foreach {vgs current gm_id} {
+        0.0 2e-10 24  0.1 1e-10 24  0.2 1e-9 25  0.3 1e-8 24  0.4 1e-7 20  0.5 1e-6 12
+        0.6 3e-6 8
+    } {
+        set gm [expr {$gm_id * $current}]
+        set spectrum [lmap f $beibias::sweep::frequencies {
+            expr {1e-12 * $gm * $gm / $f + 2 * $::charge * $current}
+        }]
+        lappend rows [list $vgs $current $gm [expr {$gm / 50.0}] {*}$spectrum]
+    }
+    return $rows
+}
+
+set header {kind general device sg13_lv_nmos corner tt temp 27 vds 0.6 w 1.0 l 0.5 fingers 1 stack 1}
+
+test builder-leakage-floor {the table ends where the current stops falling with VGS} -body {
+    set block [beibias::tables::block $header [made_up_rows]]
+    lmap row $block {lindex $row 0}
+} -result {0.1 0.2 0.3 0.4 0.5 0.6}
+
+test builder-orders {rows given in rising and in falling VGS build the same block} -body {
+    expr {[beibias::tables::block $header [made_up_rows]]
+        eq [beibias::tables::block $header [lreverse [made_up_rows]]]}
+} -result 1
+
+test builder-area {flicker is normalised once by the gate area of the header} -body {
+    set block [beibias::tables::block $header [made_up_rows]]
+    set wide [beibias::tables::block [dict replace $header w 2.0 stack 3] [made_up_rows]]
+    format %.3f [expr {[lindex $wide 2 4] / [lindex $block 2 4]}]
+} -result 6.000
+
+test builder-gamma {gamma of a 2qI floor is 1/(2 UT gm/ID)} -body {
+    set row [lindex [beibias::tables::block $header [made_up_rows]] 1]
+    set hand [expr {$charge / (2 * $boltzmann * 300.15 * [lindex $row 2])}]
+    within [lindex $row 6] $hand 0.005
+} -result ok
+
+test builder-leakage {rows below half the peak gm/ID on the weak side are dropped} -body {
+    set rows [made_up_rows]
+    lset rows 1 2 [expr {[lindex $rows 1 2] / 3.0}]
+    lmap row [beibias::tables::block $header $rows] {lindex $row 0}
+} -result {0.2 0.3 0.4 0.5 0.6}
+
+test builder-above-kt {a gm/ID above q/kT, which channel current cannot reach, ends the table} -body {
+    set rows [made_up_rows]
+    lset rows 2 2 [expr {45.0 * [lindex $rows 2 1]}]
+    lmap row [beibias::tables::block $header $rows] {lindex $row 0}
+} -result {0.3 0.4 0.5 0.6}
+
+# BUILT TABLES AGAINST A SECOND SIMULATION
+# Every kind of table entry at one point, against the model's own operating
+# point: ID, gm and gds, and sfl and sid for the flicker and thermal terms.
+set direct [beibias::spice::run $cases/nmos_op.sp [file join $folder nmos_op] {ids gm gds sfl sid}]
+
+test entry-direct-op {an entry of the general table against a direct op, within 1 %} -body {
+    dict with direct {}
+    set values [beibias::tables::lookup general sg13_lv_nmos tt 27 0.6 1 $ids]
+    list [within [dict get $values vgs] 0.45 0.01] \
+        [within [dict get $values gm_id] [expr {$gm / $ids}] 0.01] \
+        [within [dict get $values gm_gds] [expr {$gm / $gds}] 0.01] \
+        [within [dict get $values flicker] [expr {$sfl * 1.0 * 1.0 / ($gm * $gm)}] 0.01] \
+        [within [dict get $values gamma] [expr {$sid / (4 * $boltzmann * 300.15 * $gm)}] 0.01]
+} -result {ok ok ok ok ok}
+
+set stack [beibias::spice::run $cases/pmos_stack_op.sp [file join $folder pmos_stack_op] {vsg gm_id}]
+
+test stack-direct-op {a stack of four PMOS leaf fingers at 100 nA against a direct op} -body {
+    set vsg [dict get $stack vsg]
+    set values [beibias::tables::lookup unit sg13_lv_pmos tt 27 $vsg 4 1e-7]
+    list [within [dict get $values vgs] $vsg 0.01] [within [dict get $values gm_id] [dict get $stack gm_id] 0.02]
+} -result {ok ok}
+
+test negative-vgs {an NMOS of L 4 um at 5 nA/um and 125 C returns a negative VGS} -body {
+    lmap corner {tt ff} {
+        expr {[dict get [beibias::tables::lookup general sg13_lv_nmos $corner 125 0.6 4 5e-9] vgs] < 0}
+    }
+} -result {1 1}
+
+# A factor of 2 in gamma lies far outside the 15 %, and so does a 2x error.
+test gamma-weak {gamma in weak inversion against 1/(2 UT gm/ID), within 15 %} -body {
+    set values [beibias::tables::lookup general sg13_lv_nmos tt 27 0.6 1 1e-9]
+    set hand [expr {$charge / (2 * $boltzmann * 300.15 * [dict get $values gm_id])}]
+    list [expr {[dict get $values gm_id] > 25}] [within [dict get $values gamma] $hand 0.15] \
+        [string match "off by*" [within [expr {2 * [dict get $values gamma]}] $hand 0.15]]
+} -result {1 ok 1}
+
+test flicker-area {flicker per unit gate area at L 0.5 and 4 um lies within 2x} -body {
+    set short [dict get [beibias::tables::lookup general sg13_lv_nmos tt 27 0.6 0.5 1e-8] flicker]
+    set long [dict get [beibias::tables::lookup general sg13_lv_nmos tt 27 0.6 4 1e-8] flicker]
+    expr {max($short, $long) / min($short, $long) < 2.0}
+} -result 1
+
+test bound-stack {a stack count just past either end of the unit table stops} -body {
+    set messages {}
+    foreach count {0.99 5.01} {
+        catch {beibias::tables::lookup unit sg13_lv_pmos tt 27 0.6 $count 1e-7} message
+        lappend messages $message
+    }
+    set messages
+} -result {{lookup outside the table in sg13_lv_pmos tt 27 C: stack 0.99 is below the least stack 1} {lookup outside the table in sg13_lv_pmos tt 27 C: stack 5.01 is above the greatest stack 5}}
+
+# COMMAND
+test command-lookup {the lookup command prints every column but ID/W} -body {
+    set lines [split [exec tclsh beibias/beibias lookup general sg13_lv_nmos tt 27 0.6 1 1e-8] \n]
+    lmap line $lines {lindex $line 0}
+} -result {vgs gm_id gm_gds flicker alpha gamma fit_hz}
+
+test command-outside {a lookup outside the table exits with 1 and the bound} -body {
+    set status [catch {exec tclsh beibias/beibias lookup general sg13_lv_nmos tt 27 0.6 12 1e-8 2>@1} output]
+    list $status [lindex [split $output \n] 0]
+} -result {1 {beibias: lookup outside the table in sg13_lv_nmos tt 27 C: l 12 is above the greatest l 10}}
+
+cleanupTests
