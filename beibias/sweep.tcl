@@ -90,7 +90,8 @@ proc beibias::sweep::name {point} {
 
 # DECK
 # Source and bulk sit at 0 V. A PMOS gets negative gate and drain voltages,
-# so the same loop serves both devices.
+# so the same loop serves both devices. The drain current flows through a
+# 0 V meter, and a CCVS turns it into the voltage that .noise needs.
 proc beibias::sweep::deck {point} {
     variable frequencies
     dict with point {}
@@ -99,7 +100,7 @@ proc beibias::sweep::deck {point} {
     set gates [lmap vgs [gate_voltages] {format %.2f [expr {$sign * $vgs}]}]
 
     set lines [list "$device [name $point]" [beibias::kit::mos_corner $corner] ".temp $temp"]
-    lappend lines "vg g 0 dc 0 ac 1" "vd d 0 $drain" "hsense sense 0 vd 1"
+    lappend lines "vg g 0 dc 0 ac 1" "vd supply 0 $drain" "vmeter supply d 0" "hsense sense 0 vmeter 1"
     set top d
     for {set index 1} {$index <= $stack} {incr index} {
         set bottom [expr {$index == $stack ? 0 : "n$index"}]
@@ -111,7 +112,7 @@ proc beibias::sweep::deck {point} {
     lappend lines \
         "  alter vg dc=\$gate" \
         "  op" \
-        "  let current=i(vd)" \
+        "  let current=i(vmeter)" \
         "  set current=\$&current" \
         "  tf v(sense) vg" \
         "  let slope=transfer_function" \
@@ -136,8 +137,8 @@ proc beibias::sweep::steps {} {
 
 # PARSE
 # Turns one run's log into rows of |VGS|, ID, gm, gds and Sid at each
-# frequency, with the signs of a PMOS taken out. ID is the current into the
-# drain terminal, so leakage can give it either sign.
+# frequency, with the signs of a PMOS taken out. ID is the current through
+# the 0 V meter into the drain, so leakage can give it either sign.
 proc beibias::sweep::parse_rows {point text} {
     variable frequencies
     dict with point {}
@@ -162,8 +163,8 @@ proc beibias::sweep::parse_rows {point text} {
     foreach row [beibias::spice::rows $text point [expr {4 + $count}]] {
         set spectrum [lrange $row 4 end]
         lassign $row gate current gate_slope drain_slope
-        lappend rows [list [expr {$sign * $gate}] [expr {-$sign * $current}] \
-            [expr {-$gate_slope}] [expr {-$drain_slope}] {*}$spectrum]
+        lappend rows [list [expr {$sign * $gate}] [expr {$sign * $current}] \
+            $gate_slope $drain_slope {*}$spectrum]
     }
     return $rows
 }

@@ -15,8 +15,8 @@ proc log_text {temp lines} {
 }
 
 set good_points {
-    {point -0.30 2e-8 -1e-7 -1e-9 1e-21 1e-22 1e-23 1e-24 1e-25 1e-26 1e-26 1e-26 1e-26}
-    {point -0.31 3e-8 -1.4e-7 -1.4e-9 1e-21 1e-22 1e-23 1e-24 1e-25 1e-26 1e-26 1e-26 1e-26}
+    {point -0.30 -2e-8 1e-7 1e-9 1e-21 1e-22 1e-23 1e-24 1e-25 1e-26 1e-26 1e-26 1e-26}
+    {point -0.31 -3e-8 1.4e-7 1.4e-9 1e-21 1e-22 1e-23 1e-24 1e-25 1e-26 1e-26 1e-26 1e-26}
 }
 
 # SET OF POINTS
@@ -47,7 +47,7 @@ test deck-settings {the deck sets its temperature, one thread and the stack in s
 
 test deck-pmos-signs {a PMOS deck drives gate and drain below its source} -body {
     set deck [beibias::sweep::deck $point]
-    list [regexp -line {^vd d 0 -0.600$} $deck] [regexp {foreach gate 0.30 0.29 } $deck]
+    list [regexp -line {^vd supply 0 -0.600$} $deck] [regexp {foreach gate 0.30 0.29 } $deck]
 } -result {1 1}
 
 test deck-unknown-device {an unknown device stops the deck} -body {
@@ -87,7 +87,7 @@ test parse-count {a run with points missing fails} -body {
 test run-failed {a failed sweep run fails and names its run folder} -body {
     set broken [dict replace $point corner tt]
     set deck [beibias::sweep::deck $broken]
-    set deck [string map {"hsense sense 0 vd 1" "hsense sense 0 vnothere 1"} $deck]
+    set deck [string map {"hsense sense 0 vmeter 1" "hsense sense 0 vnothere 1"} $deck]
     file mkdir $folder/decks
     set channel [open $folder/decks/broken.sp w]
     puts -nonewline $channel $deck
