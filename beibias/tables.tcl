@@ -54,8 +54,8 @@ proc beibias::tables::fit_at {alpha logs spectrum} {
 
 proc beibias::tables::fit_band {frequencies spectrum} {
     variable alpha_low
-    set logs [lmap f $frequencies {expr {log($f)}}]
     variable alpha_high
+    set logs [lmap f $frequencies {expr {log($f)}}]
     set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
     set low $alpha_low
     set high $alpha_high
@@ -126,6 +126,10 @@ proc beibias::tables::group_name {point} {
 
 proc beibias::tables::block {header rows} {
     variable boltzmann
+    variable charge
+    variable fit_tolerance
+    variable alpha_low
+    variable alpha_high
     set width [expr {[dict get $header w] * [dict get $header fingers]}]
     set area [expr {$width * [dict get $header l] * [dict get $header stack]}]
     set kelvin [expr {[dict get $header temp] + 273.15}]
@@ -137,10 +141,7 @@ proc beibias::tables::block {header rows} {
     # the drain current and ID/W no longer indexes the channel. The table also
     # ends where the noise fit fails, which at femtoamperes happens first in
     # long stacks, whose inner nodes put a pole inside the band.
-    variable fit_tolerance
-    variable alpha_low
-    variable alpha_high
-    set limit [expr {$beibias::tables::charge / ($boltzmann * $kelvin)}]
+    set limit [expr {$charge / ($boltzmann * $kelvin)}]
     set kept {}
     set last Inf
     set peak 0.0
@@ -164,7 +165,7 @@ proc beibias::tables::block {header rows} {
             [expr {$b / (4.0 * $boltzmann * $kelvin * $gm)}] $top]
     }
     if {[llength $kept] < 2} {
-        error "sweep [beibias::sweep::name $header] has fewer than two rows where ID rises with VGS"
+        error "sweep [beibias::sweep::name $header] has fewer than two rows in its valid range"
     }
     return [lreverse $kept]
 }

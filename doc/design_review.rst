@@ -47,10 +47,13 @@ describes, and both were entered because they held for the plan.
      - Unit tables sweep stacks of 1 to 5 leaf fingers at VDS of 0.2, 0.6 and
        1.0 V with VGS from −0.3 V. Weak inversion is looked up by ID/W, and a
        stack counts as one device in the noise check.
-     - A stack lookup against a direct op of a stack of the leaf finger, a
-       negative-VGS lookup at 125 °C, and device noise cases for stacks of 3
-       and 5 fingers. These come with the tables part and the noise check, not
-       built yet.
+     - Built in part. tests/tables.test looks up four PMOS leaf fingers in
+       series at 100 nA in the unit table and holds the result against a
+       direct op of that stack (VSG 0.6322 V against 0.6319 V, gm/ID 6.517
+       against 6.512), and an NMOS of L 4 µm at 5 nA/µm and 125 °C returns a
+       negative VGS (−1.5 mV at tt, −41.6 mV at ff). The device noise cases
+       for stacks of 3 and 5 fingers come with the noise check, not built
+       yet.
    * - R4
      - A bare mirror finger or dummy has no tap of its own, so it breaks the
        latch-up rules LU.a and LU.b and leaves an NWell that LVS cannot label.
@@ -92,9 +95,11 @@ describes, and both were entered because they held for the plan.
      - The table header holds the swept W and L, and the builder normalises to
        unit gate area once. S2 moves the planted fault out of the shared term
        into a term of the predictor alone.
-     - The flicker fault entry caught in CI, and a table test that holds
-       flicker per unit area at L of 0.5 µm and 4 µm within 2×. These come
-       with the tables part and the noise check, not built yet.
+     - Built in part. Each table header holds the swept W, L, finger and
+       stack counts, and only the table builder applies the gate area.
+       tests/tables.test holds flicker per unit area at L of 4 µm over
+       0.5 µm within 2× (1.61 at 10 nA/µm, tt, 27 °C, VDS 0.6 V). The flicker
+       fault entry comes with the noise check, not built yet.
    * - R8
      - The kit adds 4 nm of width and 2 nm of length error to each finger with
        no area scaling, and narrow fingers raise the output σ to 0.79 to

@@ -202,6 +202,17 @@ test builder-above-kt {a gm/ID above q/kT, which channel current cannot reach, e
     lmap row [beibias::tables::block $header $rows] {lindex $row 0}
 } -result {0.3 0.4 0.5 0.6}
 
+test builder-fit-fails {a spectrum that the fit cannot follow on 1 Hz to 10 kHz ends the table} -body {
+    set rows [made_up_rows]
+    set bent [lreplace [lindex $rows 2] 6 6 [expr {3.0 * [lindex $rows 2 6]}]]
+    lset rows 2 $bent
+    lmap row [beibias::tables::block $header $rows] {lindex $row 0}
+} -result {0.3 0.4 0.5 0.6}
+
+test builder-too-few {a sweep with fewer than two valid rows stops the builder} -body {
+    beibias::tables::block $header [lrange [made_up_rows] end end]
+} -returnCodes error -result {sweep sg13_lv_nmos_tt_27_vds0.6_l0.5 has fewer than two rows in its valid range}
+
 # BUILT TABLES AGAINST A SECOND SIMULATION
 # Every kind of table entry at one point, against the model's own operating
 # point: ID, gm and gds, and sfl and sid for the flicker and thermal terms.

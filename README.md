@@ -9,8 +9,11 @@ The tool runs in tclsh 8.6 with tcllib, and its layout part in Magic's Tcl shell
 | Command | What it does |
 |---|---|
 | `make` | paints the leaf cells, tiles the test tiles and writes their GDS under build/gds |
-| `make test` | builds as `make` does, runs the tcltest suites (tests/all.tcl) and `signoff run signoff/bias100n.toml` |
+| `make tables` | sweeps both devices over corners, temperatures, drain voltages and geometries and writes the gm/ID and noise tables under build/tables (doc/tables.md) |
+| `make test` | builds as `make` and `make tables` do, runs the tcltest suites (tests/all.tcl) and `signoff run signoff/bias100n.toml` |
 | `make probes` | runs the short decks of benches/probes, whose figures the notes in doc/ quote |
+
+`tclsh beibias/beibias lookup KIND DEVICE CORNER TEMP VDS GEOMETRY IDW` prints one table entry, for example `lookup unit sg13_lv_pmos tt 27 0.6 4 1e-7` for a stack of four PMOS leaf fingers at 100 nA. `tclsh beibias/beibias tables --workers N` builds the tables on N cores rather than all.
 
 tests/all.tcl ends with a line "N passed, M failed". A failing case that is listed under misses: in signoff/pending is printed apart and does not fail the run.
 
@@ -31,7 +34,7 @@ signoff is the sign-off of the project. It runs the kit's DRC and LVS decks, ext
 
 | Folder | Contents |
 |---|---|
-| beibias/ | the Tcl package, its command beibias/beibias and the Magic and KLayout steps under beibias/layout |
+| beibias/ | the Tcl package (kit, spice, sweep, tables), its command beibias/beibias and the Magic and KLayout steps under beibias/layout |
 | cells/ | leaf-cell paint scripts and their .mag views (cells/leaf), tile schematics, the tile list |
 | benches/ | ngspice decks; benches/probes holds the short runs behind figures in the notes |
 | signoff/ | configuration, locked limits, pending list |
