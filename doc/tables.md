@@ -86,7 +86,7 @@ We timed `tclsh beibias/beibias tables --workers N` in a clean clone of commit 0
 | 2 | 248.7 s | 41.6 s | 290.3 s | 0.40 s |
 | 1 | 515.6 s | 73.0 s | 588.6 s | 0.42 s |
 
-The mean run is the time from the start of a deck's ngspice process to the end of its parse, so it grows when the workers fill every core. With eight workers the main tclsh, which reads and parses every log, is the limit of the sweep part. The noise fits take most of the table part.
+The mean run is the time from the start of a deck's ngspice process to the end of its parse, so it grows when the workers fill every core. With eight workers the ngspice processes share the cores with the main tclsh, which reads and parses every log. The noise fits take most of the table part.
 
 ## Known weaknesses
 
