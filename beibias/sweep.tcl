@@ -216,39 +216,18 @@ proc beibias::sweep::read_rows {path} {
     if {![file exists $path]} {
         error "sweep result $path is missing"
     }
-    set header ""
-    set rows {}
-    set count [expr {4 + [llength $frequencies]}]
-    foreach line [split [beibias::read_file $path] \n] {
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {[catch {lindex $line 0} word]} {
+    set text [beibias::read_file $path]
+    foreach line [split $text \n] {
+        if {[string trim $line] ne "" && ![string match "header *" $line] && ![string match "row *" $line]} {
             error "unparsed line in $path: $line"
         }
-        switch -- $word {
-            header {
-                set header [lindex $line 1]
-            }
-            row {
-                set values [lrange $line 1 end]
-                if {[llength $values] != $count} {
-                    error "a row of $path holds [llength $values] values where $count belong"
-                }
-                foreach value $values {
-                    if {![beibias::finite $value]} {
-                        error "unparsed value '$value' in $path"
-                    }
-                }
-                lappend rows $values
-            }
-            default {
-                error "unparsed line in $path: $line"
-            }
-        }
     }
-    if {$header eq ""} {
-        error "sweep result $path has no header"
+    set headers [lsearch -all -inline -glob [split $text \n] "header *"]
+    if {[llength $headers] != 1 || [catch {lindex [lindex $headers 0] 1} header] || $header eq ""} {
+        error "sweep result $path has no single header"
+    }
+    if {[catch {beibias::spice::rows $text row [expr {4 + [llength $frequencies]}]} rows]} {
+        error "sweep result $path: $rows"
     }
     return [dict create header $header rows $rows]
 }

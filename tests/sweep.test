@@ -106,6 +106,14 @@ test rows-missing {a missing sweep result fails} -body {
     beibias::sweep::read_rows $folder/nothere/rows
 } -returnCodes error -result {sweep result build/tests/sweep/nothere/rows is missing}
 
+test rows-no-header {a sweep result without its header fails} -body {
+    set path $folder/headless_rows
+    set channel [open $path w]
+    puts $channel "row 0.3 1e-8 2e-7 1e-9 1 2 3 4 5 6 7 8 9"
+    close $channel
+    beibias::sweep::read_rows $path
+} -returnCodes error -result {sweep result build/tests/sweep/headless_rows has no single header}
+
 test rows-garbled {a sweep result with a garbled row fails} -body {
     set path $folder/garbled_rows
     set channel [open $path w]
@@ -113,6 +121,6 @@ test rows-garbled {a sweep result with a garbled row fails} -body {
     puts $channel "row 0.3 1e-8 2e-7 1e-9 1 2 3 4 5 6 7 8 x"
     close $channel
     beibias::sweep::read_rows $path
-} -returnCodes error -result {unparsed value 'x' in build/tests/sweep/garbled_rows}
+} -returnCodes error -result {sweep result build/tests/sweep/garbled_rows: unparsed value 'x' in line: row 0.3 1e-8 2e-7 1e-9 1 2 3 4 5 6 7 8 x}
 
 cleanupTests
