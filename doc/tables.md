@@ -78,15 +78,15 @@ The lookup, the reader and the builder are also tested on a small table in tests
 
 ## Build time
 
-We timed `tclsh beibias/beibias tables --workers N` in a clean clone of commit 0162a2c on this 8-core machine, once for each N, one after another with the machine otherwise idle. The tables of the three runs are equal file by file to those behind the figures above.
+We timed `tclsh beibias/beibias tables --workers N` in a clean clone of commit 4b5e865 on this 8-core machine, once for each N, one after another with nothing else of ours running. The tables of these runs are equal file by file to those behind the figures above.
 
 | Workers | Sweeps | Tables | Total | ngspice run, mean |
 |---|---|---|---|---|
-| 8 | 75.9 s | 16.3 s | 92.2 s | 0.48 s |
-| 2 | 248.7 s | 41.6 s | 290.3 s | 0.40 s |
-| 1 | 515.6 s | 73.0 s | 588.6 s | 0.42 s |
+| 8 | 59.8 s | 9.6 s | 69.4 s | 0.38 s |
+| 2 | 207.9 s | 35.5 s | 243.5 s | 0.34 s |
+| 1 | 400.0 s | 71.6 s | 471.6 s | 0.33 s |
 
-The mean run is the time from the start of a deck's ngspice process to the end of its parse, so it grows when the workers fill every core. With eight workers the ngspice processes share the cores with the main tclsh, which reads and parses every log. The noise fits take most of the table part.
+The same three runs at commit 0162a2c, with the same decks and fits, took 92.2 s, 290.3 s and 588.6 s, and the clean-clone CI runs of commits 6ac0b93 and 4b5e865 built the tables on 8 cores in 61.1 s and 60.4 s. The machine's speed therefore moves by about a quarter from one hour to the next. The mean run is the time from the start of a deck's ngspice process to the end of its parse, so it grows when the workers fill every core. With eight workers the ngspice processes share the cores with the main tclsh, which reads and parses every log. The noise fits take most of the table part.
 
 ## Known weaknesses
 
