@@ -90,5 +90,5 @@ The same three runs at commit 0162a2c, with the same decks and fits, took 92.2 s
 
 ## Known weaknesses
 
-- At the bottom of the stack tables, at picoamperes, the inner-node pole of a stack enters the band and bends the spectrum, and the fit returns α away from 1 (1,513 of 148,718 rows differ from 1 by more than 5 %). The block runs its stacks at about 100 nA/µm, where α is 1.000.
+- At the bottom of the tables the fit returns α away from 1. Of 148,718 rows, 1,513 differ from 1 by more than 5 %, 861 of them in the unit tables and 652 in the general ones, all at 17 pA/µm or less. In a stack the inner-node pole enters the band there. In a single device we have not looked into the cause. The block runs its stacks at about 100 nA/µm, where α is 1.000.
 - The table set assumes the bulk on the source. The summing sinks of a later design may run with a raised source of their own, which only the unit tables describe, and only inside a stack.
