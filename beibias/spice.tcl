@@ -5,11 +5,10 @@ namespace eval beibias::spice {
 }
 
 # Runs one deck in its own run folder with the kit's .spiceinit beside it and
-# returns the "name = value" figures that it printed. Standard output goes to
-# ngspice.log and standard error to ngspice.err, so that a note on one cannot
-# split a printed line of the other. An error line, a
-# missing figure, an exit code other than zero or more analyses than 'steps'
-# fails the run.
+# returns the "name = value" figures that it printed. An error line, a missing
+# figure, an exit code other than zero or more analyses than 'steps' fails the
+# run. Standard output goes to ngspice.log and standard error to ngspice.err,
+# so that a note on one cannot split a printed line of the other.
 proc beibias::spice::run {deck folder {expected {}} {steps 0}} {
     set result [batch [list [dict create deck $deck folder $folder expected $expected steps $steps]] 1]
     return [dict get [lindex $result 0] figures]

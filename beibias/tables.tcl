@@ -360,9 +360,13 @@ proc beibias::tables::cached {path} {
 }
 
 proc beibias::tables::lookup {kind device corner temp vds geometry idw} {
+    if {$kind ni {general unit}} {
+        error "unknown table kind '$kind' (known: general, unit)"
+    }
     beibias::sweep::polarity $device
-    if {$corner ni [beibias::kit::corners]} {
-        beibias::kit::mos_corner $corner
+    beibias::kit::mos_corner $corner
+    if {$temp ni $beibias::sweep::temperatures} {
+        error "no table at $temp C: the tables hold [join $beibias::sweep::temperatures {, }] C"
     }
     set table [cached [path $kind $device $corner $temp]]
     return [lookup_in $table $vds $geometry $idw]

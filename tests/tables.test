@@ -101,9 +101,27 @@ test bound-names-block {a miss in one neighbour block names that block} -body {
 } -returnCodes error -result {lookup outside the table in sg13_lv_nmos tt 27 C, l 4, vds 0.2: ID/W 1.5e-10 A/um is below the least 2e-10 A/um}
 
 # READER
-test table-missing {a table that was never built stops with its path} -body {
+test table-missing {a table that was never built stops with its path} -setup {
+    set saved $beibias::tables::folder
+    set beibias::tables::folder [file join $folder empty]
+} -body {
+    beibias::tables::lookup general sg13_lv_nmos tt 27 0.6 1 1e-8
+} -cleanup {
+    set beibias::tables::folder $saved
+} -returnCodes error -result {table build/tests/tables/empty/general/sg13_lv_nmos_tt_27.table is missing; make tables builds it}
+
+test table-temperature {a temperature that was not swept stops with the swept ones} -body {
     beibias::tables::lookup general sg13_lv_nmos tt 85 0.6 1 1e-8
-} -returnCodes error -match glob -result {table build/tables/general/sg13_lv_nmos_tt_85.table is missing*}
+} -returnCodes error -result {no table at 85 C: the tables hold -40, 27, 125 C}
+
+test table-kind {an unknown table kind stops} -body {
+    beibias::tables::lookup stacked sg13_lv_nmos tt 27 0.6 1 1e-8
+} -returnCodes error -result {unknown table kind 'stacked' (known: general, unit)}
+
+test command-table-empty {the table command without a group is refused} -body {
+    set status [catch {exec tclsh beibias/beibias table build/sweeps build/tables 2>@1} output]
+    list $status [string match "usage: *" $output]
+} -result {1 1}
 
 test table-short-row {a row with a value missing stops the reader} -body {
     set text [string map {"0.20 1e-8 28 24 2e-10 1.0 0.7 1e8" "0.20 1e-8 28 24 2e-10 1.0 0.7"} \
