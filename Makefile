@@ -2,7 +2,7 @@ BEIBIAS := tclsh beibias/beibias
 CONFIG := signoff/bias100n.toml
 PROBES := $(basename $(notdir $(wildcard benches/probes/*.sp)))
 
-.PHONY: all leaf tiles tables test probes clean
+.PHONY: all leaf tiles tables check-noise test probes clean
 
 all: tiles
 
@@ -16,8 +16,13 @@ tiles: leaf
 tables:
 	$(BEIBIAS) tables
 
+# Predicted device noise against direct .noise runs, from the built tables.
+check-noise:
+	$(BEIBIAS) check-noise tests/cases/noise_devices
+
 test: all tables
 	tclsh tests/all.tcl
+	$(BEIBIAS) check-noise tests/cases/noise_devices
 	signoff run $(CONFIG)
 
 # Short runs behind figures in the notes, outside CI.

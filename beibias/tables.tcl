@@ -373,10 +373,32 @@ proc beibias::tables::lookup {kind device corner temp vds geometry idw} {
 }
 
 proc beibias::tables::lookup_in {table vds geometry idw} {
+    lassign [neighbours $table $vds $geometry] where blocks
+    if {![beibias::finite $idw] || $idw <= 0} {
+        error "lookup in $where: ID/W '$idw' is not a positive number"
+    }
+    set result {}
+    foreach {block weight label} $blocks {
+        foreach {key value} [in_block $block $idw $label] {
+            if {$key eq "fit_hz"} {
+                set value [expr {[dict exists $result $key] ? min($value, [dict get $result $key]) : $value}]
+                dict set result $key $value
+                continue
+            }
+            dict set result $key [expr {([dict exists $result $key] ? [dict get $result $key] : 0.0)
+                + $weight * $value}]
+        }
+    }
+    return $result
+}
+
+# The four blocks around a drain voltage and geometry, each with its weight
+# and its name for messages. On a grid line a block comes twice.
+proc beibias::tables::neighbours {table vds geometry} {
     set where "[dict get $table device] [dict get $table corner] [dict get $table temp] C"
     set axis [expr {[dict get $table kind] eq "general" ? "l" : "stack"}]
     set blocks [dict get $table blocks]
-    foreach {name value} [list vds $vds $axis $geometry "ID/W" $idw] {
+    foreach {name value} [list vds $vds $axis $geometry] {
         if {![beibias::finite $value] || $value <= 0} {
             error "lookup in $where: $name '$value' is not a positive number"
         }
@@ -391,24 +413,86 @@ proc beibias::tables::lookup_in {table vds geometry idw} {
     set vds_weight [expr {$vds_high == $vds_low ? 0.0
         : ($vds - $vds_low) / ($vds_high - $vds_low)}]
 
-    set result {}
+    set found {}
     foreach {g gw} [list $geometry_low [expr {1 - $geometry_weight}] $geometry_high $geometry_weight] {
         foreach {v vw} [list $vds_low [expr {1 - $vds_weight}] $vds_high $vds_weight] {
-            set block [find_block $blocks $axis $g $v $where]
-            set values [in_block $block $idw "$where, $axis $g, vds $v"]
-            set weight [expr {$gw * $vw}]
-            foreach {key value} $values {
-                if {$key eq "fit_hz"} {
-                    set value [expr {[dict exists $result $key] ? min($value, [dict get $result $key]) : $value}]
-                    dict set result $key $value
-                    continue
-                }
-                dict set result $key [expr {([dict exists $result $key] ? [dict get $result $key] : 0.0)
-                    + $weight * $value}]
-            }
+            lappend found [find_block $blocks $axis $g $v $where] [expr {$gw * $vw}] \
+                "$where, $axis $g, vds $v"
         }
     }
-    return $result
+    return [list $where $found]
+}
+
+# The ID/W range that all four blocks around a point hold.
+proc beibias::tables::idw_range {table vds geometry} {
+    lassign [neighbours $table $vds $geometry] where blocks
+    set low 0.0
+    set high Inf
+    foreach {block weight label} $blocks {
+        set low [expr {max($low, [lindex [dict get $block rows] 0 1])}]
+        set high [expr {min($high, [lindex [dict get $block rows] end 1])}]
+    }
+    if {$low >= $high} {
+        error "lookup in $where: the blocks at vds $vds and geometry $geometry share no ID/W range"
+    }
+    return [list $low $high]
+}
+
+# ID/W at a given gm/ID on the strong side of the gm/ID peak, where gm/ID
+# falls with ID/W. The weak side is flat and never indexed by gm/ID.
+namespace eval beibias::tables {
+    variable gm_id_samples 400
+}
+
+proc beibias::tables::idw_at_gm_id {table vds geometry target} {
+    variable gm_id_samples
+    set axis [expr {[dict get $table kind] eq "general" ? "l" : "stack"}]
+    set where "[dict get $table device] [dict get $table corner] [dict get $table temp] C, $axis $geometry, vds $vds"
+    if {![beibias::finite $target] || $target <= 0} {
+        error "lookup in $where: gm/ID '$target' is not a positive number"
+    }
+    lassign [idw_range $table $vds $geometry] low high
+    set span [expr {log($high / $low)}]
+    set samples {}
+    for {set index 0} {$index <= $gm_id_samples} {incr index} {
+        set idw [expr {$index == $gm_id_samples ? $high : $low * exp($span * $index / $gm_id_samples)}]
+        lappend samples [list $idw [dict get [lookup_in $table $vds $geometry $idw] gm_id]]
+    }
+    set peak 0
+    for {set index 1} {$index <= $gm_id_samples} {incr index} {
+        if {[lindex $samples $index 1] > [lindex $samples $peak 1]} {
+            set peak $index
+        }
+    }
+    set greatest [lindex $samples $peak 1]
+    set least [lindex $samples end 1]
+    if {$target > $greatest} {
+        error "lookup outside the table in $where: gm/ID $target is above the peak gm/ID [format %.4g $greatest]"
+    }
+    if {$target < $least} {
+        error "lookup outside the table in $where: gm/ID $target is below the least gm/ID [format %.4g $least] at the top of the table"
+    }
+    for {set index [expr {$peak + 1}]} {$index <= $gm_id_samples} {incr index} {
+        if {[lindex $samples $index 1] <= $target} {
+            break
+        }
+    }
+    if {$index > $gm_id_samples} {
+        set index $gm_id_samples
+    }
+    set below [lindex $samples [expr {max($peak, $index - 1)}] 0]
+    set above [lindex $samples $index 0]
+
+    # Bisection in log ID/W
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {sqrt($below * $above)}]
+        if {[dict get [lookup_in $table $vds $geometry $middle] gm_id] > $target} {
+            set below $middle
+        } else {
+            set above $middle
+        }
+    }
+    return [expr {sqrt($below * $above)}]
 }
 
 # The two neighbours of a value on a sorted axis, or the value twice.

@@ -51,9 +51,10 @@ describes, and both were entered because they held for the plan.
        series at 100 nA in the unit table and holds the result against a
        direct op of that stack (VSG 0.6322 V against 0.6319 V, gm/ID 6.517
        against 6.512), and an NMOS of L 4 µm at 5 nA/µm and 125 °C returns a
-       negative VGS (−1.5 mV at tt, −41.6 mV at ff). The device noise cases
-       for stacks of 3 and 5 fingers come with the noise check, not built
-       yet.
+       negative VGS (−1.5 mV at tt, −41.6 mV at ff). ``make check-noise``
+       predicts stacks of 3 and 5 fingers of both devices at gm/ID 5 and 8,
+       and a PMOS stack of 4 at 100 nA, against direct .noise runs of the
+       stacks (doc/noise_check.md).
    * - R4
      - A bare mirror finger or dummy has no tap of its own, so it breaks the
        latch-up rules LU.a and LU.b and leaves an NWell that LVS cannot label.
@@ -95,11 +96,11 @@ describes, and both were entered because they held for the plan.
      - The table header holds the swept W and L, and the builder normalises to
        unit gate area once. S2 moves the planted fault out of the shared term
        into a term of the predictor alone.
-     - Built in part. Each table header holds the swept W, L, finger and
-       stack counts, and only the table builder applies the gate area.
+     - Built. Each table header holds the swept W, L, finger and stack
+       counts, and only the table builder applies the gate area.
        tests/tables.test holds flicker per unit area at L of 4 µm over
        0.5 µm within 2× (1.61 at 10 nA/µm, tt, 27 °C, VDS 0.6 V). The flicker
-       fault entry comes with the noise check, not built yet.
+       fault is planted in the predictor alone (S2).
    * - R8
      - The kit adds 4 nm of width and 2 nm of length error to each finger with
        no area scaling, and narrow fingers raise the output σ to 0.79 to
@@ -125,17 +126,22 @@ describes, and both were entered because they held for the plan.
      - Medium
      - For each kind of predicted figure a tcltest case at one point fails
        when prediction and bench differ by more than the stated tolerance.
-     - A tcltest case for each kind of predicted figure at tt and 27 °C, with
-       a planted factor-2 case and a missing bench value that must both fail.
-       This comes with the sizing report, not built yet.
+     - Built in part. tests/predict.test holds the predicted drain-current
+       noise of one device and of one stack at 1 Hz and 10 kHz within 1 % of
+       the hand product of the calculator's terms with the table's values,
+       and a doubled flicker term or W/L in place of W·L moves the hand value
+       out of that band. The device noise check fails beyond a factor of 1.3.
+       The cases for the block's predicted figures come with the sizing
+       report, not built yet.
    * - R11
      - The exact constants give 4.0578 nV/√Hz for 1 kΩ at 25 °C, which rounds
        to 4.06 and not to the printed 4.05.
      - Low
      - The test holds the printed value as a truncation, in [4.05, 4.06), with
        the exact constants and 298.15 K, and states this.
-     - The calculator suite with unaltered constants, holding 4.05 nV/√Hz in
-       [4.05, 4.06). This comes with the noise calculator, not built yet.
+     - Built. tests/noise.test computes 4.0578 nV/√Hz and 4.0578 pA/√Hz for
+       1 kΩ at 25 °C with k = 1.380649e-23 J/K and 298.15 K, and holds both
+       in [4.05, 4.06). Values of 4.06 and 4.0499 fail the same judge.
    * - S1
      - The line row is measured only with the outputs at 0.4 V, the easiest
        headroom. At 1.08 V an output at 0.6 V has less VSD, so a block at
@@ -161,5 +167,10 @@ describes, and both were entered because they held for the plan.
      - The predictor gets a W·L term of its own, apart from the normalisation
        in the table builder, and the fault patch goes into the predictor term
        only. The table test of R7 stays to catch errors in the builder.
-     - The flicker fault entry in signoff/bias100n.toml, caught by the device
-       noise check. This comes with the noise check, not built yet.
+     - Built. tests/faults/flicker_wl.patch writes W/L in
+       ``beibias::predict::gate_area``, which the table builder never calls.
+       The [[fault]] entry flicker_wl runs ``make check-noise`` and is caught:
+       19 of the 21 cases leave the factor of 1.3. At 1 Hz their ratios lie
+       between 0.18 and 10.0, each off by a factor of 1.51 or more. The two
+       cases that stay inside have L of 1.2 µm, where
+       W·L and W/L differ by only 1.44 (doc/noise_check.md).

@@ -54,7 +54,7 @@ Below that row the drain current is junction and gate leakage, and ID/W no longe
 
 ### Lookup
 
-`beibias::tables::lookup kind device corner temp vds geometry idw` (and `beibias lookup` on the command line) interpolates in log ID/W inside a block, in log length between lengths or stack counts, and linearly between drain voltages. gm/ID is one of the looked-up values and never the index, since it is flat in weak inversion. A point outside the table stops with a message that names the device, corner, temperature and the bound it passed. Nothing is extrapolated.
+`beibias::tables::lookup kind device corner temp vds geometry idw` (and `beibias lookup` on the command line) interpolates in log ID/W inside a block, in log length between lengths or stack counts, and linearly between drain voltages. gm/ID is one of the looked-up values and never the index in weak inversion, where it is flat. On the strong side of its peak, where gm/ID falls with ID/W, `beibias::tables::idw_at_gm_id` finds the ID/W of a given gm/ID by bisection in log ID/W, and the noise predictor uses it for cases given by gm/ID (doc/noise_check.md). A point outside the table stops with a message that names the device, corner, temperature and the bound it passed. Nothing is extrapolated.
 
 ## Checks
 
