@@ -408,10 +408,12 @@ proc beibias::tables::neighbours {table vds geometry} {
         $geometry "$axis" $where] geometry_low geometry_high
     lassign [bracket [lsort -real -unique [lmap block $blocks {dict get $block vds}]] \
         $vds vds $where] vds_low vds_high
+    # Real division throughout, since a length of 3 between grid lines 2 and 4
+    # would otherwise divide as integers.
     set geometry_weight [expr {$geometry_high == $geometry_low ? 0.0
-        : log($geometry / $geometry_low) / log($geometry_high / $geometry_low)}]
+        : log(double($geometry) / $geometry_low) / log(double($geometry_high) / $geometry_low)}]
     set vds_weight [expr {$vds_high == $vds_low ? 0.0
-        : ($vds - $vds_low) / ($vds_high - $vds_low)}]
+        : (double($vds) - $vds_low) / (double($vds_high) - $vds_low)}]
 
     set found {}
     foreach {g gw} [list $geometry_low [expr {1 - $geometry_weight}] $geometry_high $geometry_weight] {
@@ -550,7 +552,7 @@ proc beibias::tables::in_block {block idw where} {
     }
     set below [lindex $rows $low]
     set above [lindex $rows $high]
-    set weight [expr {log($idw / [lindex $below 1]) / log([lindex $above 1] / [lindex $below 1])}]
+    set weight [expr {log(double($idw) / [lindex $below 1]) / log([lindex $above 1] / [lindex $below 1])}]
     set values {}
     foreach column $columns lower $below upper $above {
         if {$column eq "idw"} {

@@ -53,6 +53,12 @@ test interpolation-hand {a point between every axis against the hand value} -bod
         [dict get $values fit_hz]
 } -result {0.262487 23.7015 100000.0}
 
+test interpolation-integer {an integer length between integer grid lines weighs as its real value} -body {
+    set table [beibias::tables::cached [beibias::tables::path general sg13_lv_nmos tt 27]]
+    expr {[dict get [beibias::tables::lookup_in $table 0.8 3 2e-7] gm_id]
+        == [dict get [beibias::tables::lookup_in $table 0.8 3.0 2e-7] gm_id]}
+} -result 1
+
 test interpolation-grid {a point on every grid line returns its row} -body {
     set values [beibias::tables::lookup_in $small 0.6 4 1e-8]
     list [dict get $values vgs] [dict get $values gm_gds] [dict get $values gamma]
