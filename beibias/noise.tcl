@@ -51,7 +51,7 @@ proc beibias::noise::flicker {kf cox width length frequency} {
     positive W $width
     positive L $length
     positive frequency $frequency
-    return [expr {$kf / ($width * $length * $cox * $frequency)}]
+    return [expr {double($kf) / ($width * $length * $cox * $frequency)}]
 }
 
 proc beibias::noise::corner {kf cox gm gamma width length {kelvin 298.15}} {
@@ -146,10 +146,10 @@ proc beibias::noise::band {white corner low high {alpha 1}} {
         error "upper frequency $high is not above the lower $low"
     }
     if {$alpha == 1} {
-        set flicker [expr {$corner * log($high / $low)}]
+        set flicker [expr {$corner * log(double($high) / $low)}]
     } else {
         set flicker [expr {pow($corner, $alpha)
             * (pow($high, 1.0 - $alpha) - pow($low, 1.0 - $alpha)) / (1.0 - $alpha)}]
     }
-    return [expr {$white * sqrt($flicker + $high - $low)}]
+    return [expr {$white * sqrt($flicker + double($high) - $low)}]
 }

@@ -107,9 +107,7 @@ proc beibias::predict::device {case {spots {}} {band {}}} {
         set geometry $l
     }
     beibias::kit::mos_corner $corner
-    if {$temp ni $beibias::sweep::temperatures} {
-        error "no table at $temp C: the tables hold [join $beibias::sweep::temperatures {, }] C"
-    }
+    set temp [beibias::tables::swept_temperature $temp]
     set table [beibias::tables::cached [beibias::tables::path $kind $device $corner $temp]]
 
     # Bias

@@ -359,16 +359,25 @@ proc beibias::tables::cached {path} {
     return [dict get $cache $path]
 }
 
+# The swept temperature equal to a number, as the sweeps spell it (27 for 27.0).
+proc beibias::tables::swept_temperature {temp} {
+    if {[beibias::finite $temp]} {
+        foreach swept $beibias::sweep::temperatures {
+            if {$swept == $temp} {
+                return $swept
+            }
+        }
+    }
+    error "no table at $temp C: the tables hold [join $beibias::sweep::temperatures {, }] C"
+}
+
 proc beibias::tables::lookup {kind device corner temp vds geometry idw} {
     if {$kind ni {general unit}} {
         error "unknown table kind '$kind' (known: general, unit)"
     }
     beibias::sweep::polarity $device
     beibias::kit::mos_corner $corner
-    if {$temp ni $beibias::sweep::temperatures} {
-        error "no table at $temp C: the tables hold [join $beibias::sweep::temperatures {, }] C"
-    }
-    set table [cached [path $kind $device $corner $temp]]
+    set table [cached [path $kind $device $corner [swept_temperature $temp]]]
     return [lookup_in $table $vds $geometry $idw]
 }
 

@@ -190,6 +190,15 @@ test band-white-only {no corner is white noise over the band} -body {
     agrees [beibias::noise::band 1e-9 0 10 1010] [expr {1e-9 * sqrt(1000.0)}] 1e-12
 } -result 1
 
+test integers-band {whole-number inputs integrate as reals} -body {
+    list [expr {[beibias::noise::band 1 100 3 10] == [beibias::noise::band 1 100 3.0 10.0]}] \
+        [expr {[beibias::noise::band 1 100 3 10 1] == [beibias::noise::band 1.0 100.0 3.0 10.0 1.0]}]
+} -result {1 1}
+
+test integers-flicker {whole-number inputs divide as reals} -body {
+    beibias::noise::flicker 1 1 2 1 1
+} -result 0.5
+
 # BAD INPUTS
 test bad-negative-resistance {a negative resistance fails} -body {
     beibias::noise::resistor_voltage -1e3

@@ -140,6 +140,12 @@ test case-temperature {a temperature with no table fails} -body {
     beibias::predict::device {device sg13_lv_nmos corner tt temp 85 vds 0.6 w 2 l 1 id 1e-7}
 } -returnCodes error -result {no table at 85 C: the tables hold -40, 27, 125 C}
 
+test case-temperature-real {27.0 C reads the 27 C table} -body {
+    set whole [beibias::predict::device {device sg13_lv_nmos corner tt temp 27 vds 0.6 w 2 l 1 id 1e-7}]
+    set real [beibias::predict::device {device sg13_lv_nmos corner tt temp 27.0 vds 0.6 w 2 l 1 id 1e-7}]
+    expr {[dict get $whole spots 1] == [dict get $real spots 1]}
+} -result 1
+
 test case-outside {a current above the table fails with its bound} -body {
     beibias::predict::device {device sg13_lv_nmos corner tt temp 27 vds 0.6 w 1 l 1 id 1}
 } -returnCodes error -match glob -result {lookup outside the table in sg13_lv_nmos tt 27 C, l *: ID/W 1.0 A/um is above the greatest*}
