@@ -170,7 +170,8 @@ describes, and both were entered because they held for the plan.
      - Built. tests/faults/flicker_wl.patch writes W/L in
        ``beibias::predict::gate_area``, which the table builder never calls.
        The [[fault]] entry flicker_wl runs ``make check-noise`` and is caught:
-       19 of the 21 cases leave the factor of 1.3. At 1 Hz their ratios lie
-       between 0.18 and 10.0, each off by a factor of 1.51 or more. The two
-       cases that stay inside have L of 1.2 µm, where
-       W·L and W/L differ by only 1.44 (doc/noise_check.md).
+       21 of the 26 cases leave the factor of 1.3, and the three listed
+       misses stay outside. At 1 Hz the ratios of these 24 lie between 0.083
+       and 10.0, each off by a factor of 1.51 or more. The two cases that
+       stay inside have L of 1.2 µm, where W·L and W/L differ by only 1.44
+       (doc/noise_check.md).

@@ -91,4 +91,5 @@ The same three runs at commit 0162a2c, with the same decks and fits, took 92.2 s
 ## Known weaknesses
 
 - At the bottom of the tables the fit returns α away from 1. Of 148,718 rows, 1,513 differ from 1 by more than 5 %, 861 of them in the unit tables and 652 in the general ones, all at 17 pA/µm or less. In a stack the inner-node pole enters the band there. In a single device we have not looked into the cause. The block runs its stacks at about 100 nA/µm, where α is 1.000.
+- The general tables hold W 1 µm only, and a lookup scales the current with W. For a PMOS of W 0.15 µm at L 0.13 µm the predicted noise is 0.64 to 0.74 of a direct run, outside the noise check's factor, because its flicker noise per unit drawn area is higher and, at gm/ID 8, its VSG is 40 mV lower at the same ID/W (doc/noise_check.md). The leaf fingers are 1 µm and 2 µm wide.
 - The table set assumes the bulk on the source. The summing sinks of a later design may run with a raised source of their own, which only the unit tables describe, and only inside a stack.
