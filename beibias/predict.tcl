@@ -172,13 +172,7 @@ proc beibias::predict::deck {name case prediction} {
     set last [expr {round($points_per_decade * log10($high / $low))}]
 
     set lines [list "noise check $name" [beibias::kit::mos_corner $corner] ".temp $temp"]
-    lappend lines "vg g 0 dc 0 ac 1" "vd supply 0 $drain" "vmeter supply d 0" "hsense sense 0 vmeter 1"
-    set top d
-    for {set index 1} {$index <= $stack} {incr index} {
-        set bottom [expr {$index == $stack ? 0 : "n$index"}]
-        lappend lines "xm$index $top g $bottom 0 $device w=${w}u l=${l}u ng=1"
-        set top $bottom
-    }
+    lappend lines {*}[beibias::sweep::circuit $device $drain $w $l $stack]
     lappend lines ".control" "set num_threads=1"
     lappend lines \
         "set low = $beibias::sweep::gate_low" \

@@ -92,6 +92,18 @@ proc beibias::sweep::name {point} {
 # Source and bulk sit at 0 V. A PMOS gets negative gate and drain voltages,
 # so the same loop serves both devices. The drain current flows through a
 # 0 V meter, and a CCVS turns it into the voltage that .noise needs.
+# The device or stack with its sources. The drain voltage is signed.
+proc beibias::sweep::circuit {device drain w l stack} {
+    set lines [list "vg g 0 dc 0 ac 1" "vd supply 0 $drain" "vmeter supply d 0" "hsense sense 0 vmeter 1"]
+    set top d
+    for {set index 1} {$index <= $stack} {incr index} {
+        set bottom [expr {$index == $stack ? 0 : "n$index"}]
+        lappend lines "xm$index $top g $bottom 0 $device w=${w}u l=${l}u ng=1"
+        set top $bottom
+    }
+    return $lines
+}
+
 proc beibias::sweep::deck {point} {
     variable frequencies
     dict with point {}
@@ -100,13 +112,7 @@ proc beibias::sweep::deck {point} {
     set gates [lmap vgs [gate_voltages] {format %.2f [expr {$sign * $vgs}]}]
 
     set lines [list "$device [name $point]" [beibias::kit::mos_corner $corner] ".temp $temp"]
-    lappend lines "vg g 0 dc 0 ac 1" "vd supply 0 $drain" "vmeter supply d 0" "hsense sense 0 vmeter 1"
-    set top d
-    for {set index 1} {$index <= $stack} {incr index} {
-        set bottom [expr {$index == $stack ? 0 : "n$index"}]
-        lappend lines "xm$index $top g $bottom 0 $device w=${w}u l=${l}u ng=1"
-        set top $bottom
-    }
+    lappend lines {*}[circuit $device $drain $w $l $stack]
     lappend lines ".control" "set num_threads=1"
     lappend lines "foreach gate $gates"
     lappend lines \
