@@ -2,15 +2,19 @@ BEIBIAS := tclsh beibias/beibias
 CONFIG := signoff/bias100n.toml
 PROBES := $(basename $(notdir $(wildcard benches/probes/*.sp)))
 
-.PHONY: all leaf tiles tables check-noise test probes clean
+.PHONY: all leaf tiles netlist tables check-noise check-block test probes clean
 
-all: tiles
+all: tiles netlist
 
 leaf:
 	$(BEIBIAS) leaf
 
 tiles: leaf
 	$(BEIBIAS) tiles
+
+# Block netlist from its sizing; cells/bias100n.spice is the committed copy.
+netlist:
+	$(BEIBIAS) netlist design/bias100n.sizing build/cells/bias100n.spice
 
 # Sweeps and per-corner tables under build/tables, on every core.
 tables:
@@ -20,10 +24,16 @@ tables:
 check-noise:
 	$(BEIBIAS) check-noise tests/cases/noise_devices
 
+# Headroom, loop gain, ringing, start-up current and PTAT current of the schematic.
+check-block:
+	$(BEIBIAS) check-block design/bias100n.sizing
+
 test: all tables
 	tclsh tests/all.tcl
 	$(BEIBIAS) check-noise tests/cases/noise_devices
+	$(BEIBIAS) check-block design/bias100n.sizing
 	signoff run $(CONFIG)
+	$(BEIBIAS) spread build/signoff/bias100n/report.json iout/schematic
 
 # Short runs behind figures in the notes, outside CI.
 probes:

@@ -27,8 +27,10 @@ describes, and both were entered because they held for the plan.
      - High
      - R1 stays rhigh and R2 is made of rppd, which brings the span to 2.03
        with 24 % PTAT. An rppd segment is added as a sixth leaf cell.
-     - The dc bench on the schematic at all 210 iout conditions, with a spread
-       of at most 2.3. It comes with the sizing of the block, not built yet.
+     - Built on the schematic. signoff's iout/schematic item runs the dc
+       bench at all 210 conditions, and ``beibias spread`` reads the least and
+       greatest output current from report.json and fails above 2.3. The
+       spread is 2.14 (67.85 to 145.1 nA, doc/bias100n.md).
    * - R2
      - With a filter τ of 60 µs at tt the outputs need 611 to 705 µs to settle
        within 5 % at ss_wcs_cold and 1.08 V, even with an ideal core.
@@ -75,9 +77,13 @@ describes, and both were entered because they held for the plan.
        longer channels or cascodes to keep its line change within 2 %. The
        sizing report prints a headroom margin for each stack and fails when one
        is negative.
-     - The line bench at ss_bcs_cold with the temperature at 125 °C, and a
-       sizing test with a planted negative headroom margin. These come with
-       the sizing and the line bench, not built yet.
+     - Built in part. The line bench runs at ss_bcs_cold and 125 °C under the
+       line row; the worst change of all corners is there, 2.22 % with the
+       outputs at 0.6 V. ``make check-block`` prints the headroom margin of
+       every stack at 1.08 V at its worst corner and fails on a negative one;
+       the least is 3.0 mV (sink_ctat, ss_bcs_cold, 125 °C). A planted
+       negative margin in tests/cases/block fails tests/block.test. The test
+       on a sizing input comes with ``beibias size``, not built yet.
    * - R6
      - Under a layout fault an .ic on an unlabelled inner net is ignored with a
        warning, so the forced case starts from the operating point and the
@@ -118,8 +124,10 @@ describes, and both were entered because they held for the plan.
      - Medium
      - The tt budget is at most 285 nA, from an explicit branch list and the
        worst corner factor of the chosen design.
-     - isupply_na at all seven corners on the schematic. This comes with the
-       dc bench, not built yet.
+     - Built on the schematic. signoff's supply/schematic item holds
+       isupply_na at all seven corners at 27 °C: 266.6 nA at tt and 353.3 nA at
+       ss_bcs_cold, a factor of 1.33. The branch list of doc/bias100n.md sums
+       to 265.7 nA at tt.
    * - R10
      - A prediction off by a factor of 2 or 3 is only flagged in the sizing
        report, and CI still passes.
@@ -175,3 +183,51 @@ describes, and both were entered because they held for the plan.
        and 10.0, each off by a factor of 1.51 or more. The two cases that
        stay inside have L of 1.2 µm, where W·L and W/L differ by only 1.44
        (doc/noise_check.md).
+   * - C1
+     - The VGS/R2 loop of the changed core has 50 dB of gain at DC and still
+       +11 to +17 dB where its phase reaches −180°, so it falls into a
+       relaxation oscillation at every corner although every op looks right.
+     - High
+     - d3 is made the dominant pole with a cap_cmim capacitor sized against
+       the real loads on g3 and d4, and the loop gain is run at every corner
+       and at the temperature extremes.
+     - Built. 40 cmim units (6.06 pF) on d3. ``make check-block`` breaks the
+       loop at the follower's gate at every corner at −40, 27 and 125 °C with
+       the block's own loads and fails below 45°; the least is 52.4°. The
+       ringing of a 0.2 nA step into d3 at tt gives 64.7° against 59.2° from
+       the loop gain. tests/block.test holds cases just below 45°, the least
+       of several corners in both orders and missing or garbled runs.
+   * - C2
+     - With the start-up branch opened, the block still starts by itself
+       from the forced state at 27 and 125 °C, and forcing only the core's
+       nets lets the CTAT loop come up alone at the cold corners.
+     - High
+     - The forced case forces all five loop nets, labelled in the top cell,
+       and the fault is judged at ss_wcs_cold and ss_bcs_cold.
+     - The start-up bench and the start-up fault, not built yet. A copy of
+       the CTAT current into n1 (core_ctat_copy) makes the state with the
+       loop on and the core off start the core. In short runs of the
+       schematic outside CI, forced starts of the core's nets alone reached
+       the operating point at every corner tried.
+   * - C3
+     - A start-up that injects into n1 cannot start the block when cold,
+       because the cascode's gate sits on d3, which is at 0 V while the CTAT
+       loop is off.
+     - Medium
+     - The start-up branch pulls g1 down, and also charges d3.
+     - Built in the netlist: startup_pull pulls g1 into n1 and startup_push
+       charges d3 while the bias line is off. ``make check-block`` holds
+       their current at the operating point, with the sink's, to at most
+       1 nA at 125 °C at both ff corners (at most 120 pA). The starts from the
+       forced state come with the start-up bench, not built yet.
+   * - C4
+     - The probe's core draws 203.7 nA at tt, and a bias-line diode at the
+       full output current adds about 97 nA, beyond the 285 nA budget.
+     - Low
+     - The branch list is rebuilt from the circuit, with the bias line and
+       every copy, and the bias-line diode may carry a fraction of the output
+       current.
+     - Built on the schematic. The line diode is ten fingers in series and
+       carries 0.4 of an output current. The branch list in doc/bias100n.md
+       sums to 265.7 nA at tt, and signoff's supply/schematic item runs all
+       seven corners (at most 353.3 nA).

@@ -1,0 +1,114 @@
+# bias100n
+
+bias100n gives eight 100 nA currents from PMOS sources. A beta-multiplier core makes a PTAT current in rhigh, a VGS/R2 loop makes a CTAT current in rppd, NMOS sinks copied from both sum them into a PMOS diode, and an RC filter carries that diode's gate to the eight outputs. Every device is built from the leaf cells of doc/leaf_cells.md: PMOS fingers of 1 µm by 10 µm, NMOS fingers of 2 µm by 5 µm, rhigh segments of 65.08 kΩ, rppd segments of 50.92 kΩ and cmim units of 151.6 fF (tt, 27 °C).
+
+The sizing in design/bias100n.sizing was chosen by simulation of the schematic over the corners, not computed by beibias; `beibias size` replaces it in a later step. `beibias netlist` writes cells/bias100n.spice from it, one kit instance for every finger, segment and unit, and no m=.
+
+| Port | Direction | Range |
+|---|---|---|
+| vdd | supply | 1.08 V to 1.32 V |
+| vss | ground | 0 V |
+| out1 to out8 | output, sourcing | held at 0.2 V to 0.6 V by the receiving block |
+
+## Circuit
+
+| Part | Devices (fingers, series × parallel) | Nets | Role |
+|---|---|---|---|
+| core PMOS mirror | core_pmos_diode 1 × 2, core_pmos_copy 1 × 2 | g1, n1 | closes the beta multiplier |
+| core NMOS pair | core_nmos_diode 1 × 1 (M1), core_nmos_wide 1 × 8 (M2, K = 8) | n1, s2 | ΔVGS = n·UT·ln K across R1 |
+| cascode | core_cascode 1 × 8, gate on d3 | x2 | holds the drain of M2 against the supply |
+| R1 | 26 rhigh segments, 1.69 MΩ | s2 | sets the PTAT current |
+| CTAT stack | ctat_stack 12 × 1 (W 2 µm, L 60 µm) | d3, g3 | its VGS sits across R2 |
+| follower | ctat_follower 2 × 1 | d4, g3 | supplies the current of R2 |
+| R2 | 90 rppd segments, 4.58 MΩ | g3 | sets the CTAT current VGS/R2 |
+| CTAT mirror | ctat_pmos_diode 1 × 2, ctat_pmos_copy 1 × 2 | d4, d3 | biases the stack with the loop's own current |
+| cross copies | ctat_core_copy 4 × 1 (core into d3), core_ctat_copy 8 × 1 (CTAT into n1) | d3, n1 | each loop starts the other |
+| compensation | 40 cmim units, 6.06 pF from d3 to vss | d3 | dominant pole of the VGS/R2 loop |
+| start-up | startup_sense 8 × 1, startup_sink 1 × 8, startup_hold 1 unit, startup_pull 1 × 1, startup_push 2 × 1 | su | pulls g1 down and charges d3 while the bias line is off |
+| summing sinks | sink_ptat 4 × 1 (gate n1), sink_ctat 30 × 1 (gate g3) | pb | PTAT and CTAT parts of the output |
+| bias line | line_diode 10 × 1 | pb | sets the outputs' gate; carries 0.4 of an output current |
+| filter | 77 rhigh segments (5.01 MΩ), 20 cmim units (3.03 pF) to vdd | pf | removes the white noise of the line above about 10 kHz |
+| outputs | output 4 × 1 (W 1 µm, L 40 µm), eight times | out1 to out8 | gm/ID 6.5 per volt at 100 nA |
+
+### Why this topology
+
+- R1 stays rhigh, as the statement of work asks, and R2 is rppd (design review, finding R1). At 27 °C the PTAT copy is 26 % of the summed current at tt.
+- The cascode on M2 takes its gate from d3, which sits two VGS above ground and hardly moves with the supply. It brought the worst line change of the architecture's probe from 4.3 % to 0.79 %.
+- The VGS/R2 loop biases its stack with its own current, so the CTAT current does not follow the PTAT core. A copy of the core current into d3 starts the loop from the core, and a 1/16 copy of the loop's current into n1 starts the core from the loop. Without the second copy the block can rest with the loop on and the core off (design review, C2).
+- The stack is 12 fingers in series. With 6, the stack and M2 were 80 mV short of saturation at ff_wcs_hot and 125 °C, where every NMOS leaks about 22 nA a finger at zero VGS and the follower's VGS falls to zero.
+- The sinks run in weak inversion with long channels, and the bias-line diode is ten fingers in series, so it carries 0.4 of an output's current at the outputs' current density (finding C4).
+
+### Start-up
+
+The start-up branch senses the bias line. startup_sense copies the line diode's current into su, against startup_sink, eight NMOS fingers whose gates sit at vss. While the line carries no current, the sink's leakage holds su low, so startup_pull pulls g1 down into n1 and startup_push charges d3. Both loops then start, the line current overcomes the sink's leakage, su rises to vdd and both switches turn off. The sink's source is on x2 rather than vss. At the operating point x2 is 0.14 to 0.5 V above its gate, which cuts the sink's leakage into the core to tens of pA at 125 °C, while in the zero-current state x2 is at 0 V. The cmim unit on su holds it low while the supply ramps, because the gates of the pull and push devices couple it to vdd.
+
+We tried three other senses first, each in a short run of the schematic:
+
+- su held by a PMOS diode chain on n1 and fed by a copy of g1. The pull still carried 4.9 nA at ff_bcs_hot, 125 °C, and op found a near-zero state at ss_wcs_cold, −40 °C, with the start-up off.
+- A copy of g1 against a CTAT sink, which cost 18 nA of supply at tt.
+- A copy of g1 against a leaking sink. The core's own leakage in the zero-current state made the copy win at −40 °C, and at ff and 125 °C the sink's leakage (27 nA a finger) made it lose at the operating point.
+
+The current that the start-up branch puts into the loops at 125 °C is at most 120 pA (ff_wcs_hot, `make check-block`). The starts from the forced zero-current state and from a 10 µs ramp reach the operating point at every corner tried, but at −40 °C some take more than 400 µs. Settling to 5 % within 500 µs is left for the start-up bench.
+
+### Compensation
+
+The VGS/R2 loop has 42 to 50 dB of gain at DC. Its second pole is at g3, where the stack and the CTAT sink (42 fingers in all) load the follower. In our runs with a stack of 6 fingers and a follower of two fingers in parallel, 10 cmim units on d3 left a least phase margin of 34° and 20 units 57.5°. The stack of 12 fingers in series, the CTAT sink of 30 and a follower of two fingers in series then brought 20 units down to 20.5°, and 40 units (6.06 pF) give 52.4°. The loop is broken at the follower's gate by a series source, which keeps the op, and runs at every corner at −40, 27 and 125 °C with all the block's own loads on it.
+
+## Simulated figures
+
+From `signoff run signoff/bias100n.toml` in `make test` on the schematic (spec items supply/schematic, iout/schematic and line/schematic). The output current is the worst of the eight outputs at each condition, and the line change is the worst over both vout and the three temperatures of the line row.
+
+| Corner | Supply at 27 °C, 1.2 V (nA) | Least output (nA) | Greatest output (nA) | Worst line change (%) |
+|---|---|---|---|---|
+| tt | 266.6 | 91.3 | 104.6 | 1.92 at 125 °C, 0.6 V |
+| ss_wcs_cold | 250.6 | 90.0 | 98.2 | 1.94 at 125 °C, 0.6 V |
+| ff_bcs_hot | 296.6 | 95.6 | 116.4 | 1.95 at 125 °C, 0.6 V |
+| ff_wcs_hot | 204.8 | 67.9 | 78.5 | 1.91 at 125 °C, 0.6 V |
+| ss_bcs_cold | 353.3 | 120.0 | 145.1 | 2.22 at 125 °C, 0.6 V |
+| sf | 279.8 | 94.1 | 104.6 | 1.84 at 125 °C, 0.6 V |
+| fs | 253.8 | 88.9 | 104.5 | 2.01 at 125 °C, 0.6 V |
+
+- Spread of the output current over all 210 conditions of the iout row: 145.1 / 67.85 = 2.14, against 2.3 of the budget and 2.67 of the row. The least is at ff_wcs_hot, 27 °C, 1.08 V, 0.6 V out, the greatest at ss_bcs_cold, 125 °C, 1.32 V, 0.2 V out. The spread comes from the corners, not from temperature: at tt the output moves between 91.3 and 104.6 nA from −40 to 125 °C. `beibias spread` reads it from report.json and fails above 2.3.
+- The worst line change is 2.22 % at ss_bcs_cold, 125 °C with the outputs at 0.6 V, the corner of finding R5 and case S1.
+- Supply: 266.6 nA at tt and 353.3 nA at ss_bcs_cold, a corner factor of 1.33.
+
+### Supply branches at tt, 27 °C, 1.2 V
+
+| Branch | Current (nA) |
+|---|---|
+| core, M2 side (core_pmos_diode, cascode, M2, R1) | 39.7 |
+| core, M1 side (core_pmos_copy into M1) | 40.0 |
+| CTAT copy into n1 (core_ctat_copy) | 4.3 |
+| VGS/R2 loop, follower and R2 (ctat_pmos_diode) | 68.5 |
+| VGS/R2 loop, stack (ctat_pmos_copy) | 68.8 |
+| core copy into the stack (ctat_core_copy) | 5.0 |
+| start-up sense | 0.4 |
+| bias line (line_diode, both sinks) | 38.9 |
+| total | 265.7 |
+
+The branches were read from the drain currents of every PMOS finger on vdd at the end of a supply ramp (a short run outside CI). Their sum agrees with the supply figure of the dc bench at tt within 1 nA. The budget of the architecture is 330 nA at tt.
+
+### Checks of our own
+
+`make check-block` (beibias/block.tcl) runs on the schematic and writes build/block_check/report.md.
+
+| Check | Figure | Holds |
+|---|---|---|
+| headroom at 1.08 V, outputs at 0.6 V, every corner at −40, 27 and 125 °C | least margin 3.0 mV (sink_ctat, ss_bcs_cold, 125 °C), then 10.6 mV (ctat_stack, ff_wcs_hot, 125 °C) | no judged stack below 0 mV |
+| phase margin of the VGS/R2 loop, every corner at −40, 27 and 125 °C | least 52.4° (ff_bcs_hot, −40 °C), 59.2° at tt, 27 °C | at least 45° |
+| ringing of a 0.2 nA step into d3 at tt, 27 °C | 4.9 % overshoot, damping 0.69, 64.7° | within 10° of the loop gain at tt |
+| start-up current at 125 °C, ff corners, 1.08 to 1.32 V | at most 120 pA | at most 1 nA |
+| PTAT current of M2 at tt, 27 °C | 39.7 nA simulated, 43.0 nA by hand | within 20 % |
+
+The headroom margin is VDS less VDSAT of the drain-side finger of each branch, because a series stack is saturated when that finger is. Diodes are printed but not judged: in weak inversion a diode's VDS, equal to its VGS, is below the model's saturation voltage by nature (core_nmos_diode sits at −79 mV at ff_wcs_hot, 125 °C). The start-up switches are not judged either, because they sit in triode or off by design.
+
+The hand PTAT current is ln 8 / (gm/ID · R1), with gm/ID 28.5 per volt from the unit table at the diode's current density (so n·UT = 35.0 mV) and R1 = 26 × 65.08 kΩ. The simulation is 8 % lower. The copy of the CTAT current into n1 (4.3 nA) raises M1's current over M2's, which the hand value leaves out.
+
+The phase margin from the ringing assumes a pole pair, from whose overshoot it takes the damping and then the margin. A factor of 2 in the margin or a swapped sign would put the two far apart.
+
+## Simulation notes
+
+- op does not converge at the cold slow corners: Newton, gmin stepping and source stepping fail, and ngspice's transient op of 10 µs ends before the block has started. The dc and line benches and our own op runs therefore take the operating point at the end of a dc sweep of the supply from 0 V. While the sweep is below vout, each output is held at the supply by a behavioural source in the bench, so that no output drain is forward biased into its well. No bench sets a .nodeset or an .ic. The sweep's first point, at 0 V, is itself found only by ngspice's transient fallback at the cold slow corners (the same happens with the supply source set to 0 V), and signoff notes this for the dc and line benches; every later point is a Newton solution from the one before.
+- The loop-gain runs need an op for the ac analysis. They take a .nodeset from a supply ramp of their own corner and temperature, and fail when the op's output current differs from the ramp's by more than 2 %. These runs are our check of the loop, not signoff benches.
+- At ss_wcs_cold, −40 °C the end of the ramp depends on its step by about 1 %: 91.08 nA with steps of 10 mV and 90.20 nA with 20 mV. The core's nets agree to 0.1 mV; the difference is in pf, which is fed only through the 77 segments of R_f and carries the outputs' gate leakage (pf sits 1.8 to 2.4 mV above pb). We have not found its cause. The benches use 10 mV steps for dc and 20 mV for line.
+- Every run prints many warnings of the kit's R3 resistor model that a voltage exceeds vmax.
