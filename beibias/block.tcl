@@ -13,6 +13,8 @@ namespace eval beibias::block {
     variable rhigh_segment 65.08e3      ;# ohm at tt, 27 C (benches/probes/leaf_units.sp)
     variable mirror_ratio 8             ;# K, core_nmos_wide over core_nmos_diode
     variable hand_tolerance 0.2
+    variable supply_budget 330e-9       ;# A at tt, 27 C
+    variable branch_tolerance 0.02
 
     variable ramp_step 0.01             ;# V
 
@@ -337,6 +339,57 @@ proc beibias::block::nets_control {nets vdd} {
     return $control
 }
 
+# SUPPLY BRANCHES
+# Every PMOS stack on vdd but the outputs, read at its source-side fingers,
+# against the supply current less the outputs at the end of the same ramp.
+proc beibias::block::branch_fingers {sizing} {
+    set fingers {}
+    foreach {name kind terminals} $beibias::netlist::devices {
+        if {$kind ne "pmos" || [lindex $terminals 2] ne "vdd" || $name eq "output"} {
+            continue
+        }
+        set entry [dict get $sizing devices $name]
+        set parallel [dict get $entry parallel]
+        for {set branch 1} {$branch <= $parallel} {incr branch} {
+            lappend fingers [list $name [beibias::netlist::tag $name $branch 1 $parallel [dict get $entry series]]]
+        }
+    }
+    return $fingers
+}
+
+proc beibias::block::branch_control {fingers vdd} {
+    set control [ramp $vdd [lmap finger $fingers {probe [lindex $finger 1] pmos ids}]]
+    foreach finger $fingers {
+        set tag [lindex $finger 1]
+        lappend control "let branch_$tag = abs([probe $tag pmos ids]\[last\])" "echo branch_$tag = \$&branch_$tag"
+    }
+    lappend control "let outputs = 0"
+    for {set index 1} {$index <= $beibias::netlist::outputs} {incr index} {
+        lappend control "let current = i(vout$index)" "let outputs = outputs + current\[last\]"
+    }
+    lappend control "let total = i(vdd)" "let own = -total\[last\] - outputs" "echo own_supply = \$&own"
+    return $control
+}
+
+# Branch -> current, and the supply less the outputs.
+proc beibias::block::branches {fingers figures} {
+    set branches [dict create]
+    foreach finger $fingers {
+        lassign $finger name tag
+        if {![dict exists $figures branch_$tag] || ![beibias::finite [dict get $figures branch_$tag]]} {
+            error "branches: no current of $tag in the run"
+        }
+        if {![dict exists $branches $name]} {
+            dict set branches $name 0.0
+        }
+        dict set branches $name [expr {[dict get $branches $name] + [dict get $figures branch_$tag]}]
+    }
+    if {![dict exists $figures own_supply]} {
+        error "branches: no supply current in the run"
+    }
+    return [list $branches [dict get $figures own_supply]]
+}
+
 # LOOP GAIN
 # The loop is broken at the follower's gate by a source in series, which
 # keeps the operating point; the gate is a far higher impedance than the
@@ -543,6 +596,11 @@ proc beibias::block::check {sizing limits folder {workers 0}} {
         [deck "core current tt 27 C" $netlist $typical 27 [dict get $typical vdd] 0.4 \
             [core_control $drains [dict get $typical vdd]]]]
 
+    set fingers [branch_fingers $sizing_text]
+    dict set decks branches [write_deck [file join $folder branches.sp] \
+        [deck "supply branches tt 27 C" $netlist $typical 27 [dict get $typical vdd] 0.4 \
+            [branch_control $fingers [dict get $typical vdd]]]]
+
     set figures [run_decks $decks $workers]
 
     # Loop gain from the nodesets of the ramps
@@ -590,9 +648,11 @@ proc beibias::block::check {sizing limits folder {workers 0}} {
             set largest_startup [list $current $where]
         }
     }
+    lassign [branches $fingers [dict get $figures branches]] branch_list own_supply
     set ptat [hand_ptat $sizing_text [dict get $figures core core]]
     dict set ptat core [dict get $figures core core]
     return [dict create worst $worst negative [negative_margins $worst] loops $loops least $least ptat $ptat \
+        branches $branch_list own_supply $own_supply \
         ringing $ringing typical_margin $typical_margin \
         ringing_agrees [expr {abs([dict get $ringing margin] - $typical_margin) <= $ringing_tolerance}] \
         startup $startup largest_startup $largest_startup]
@@ -619,6 +679,17 @@ proc beibias::block::failures {result} {
     set ptat [dict get $result ptat]
     if {![hand_agrees [dict get $ptat ratio]]} {
         lappend failures [format "hand PTAT current %.3g A against %.3g A simulated" [dict get $ptat hand] [dict get $ptat core]]
+    }
+    variable supply_budget
+    variable branch_tolerance
+    set sum [expr [join [dict values [dict get $result branches]] +]]
+    set own [dict get $result own_supply]
+    if {$sum > $supply_budget} {
+        lappend failures [format "supply branches sum to %.1f nA at tt, above %.0f nA" [expr {$sum * 1e9}] [expr {$supply_budget * 1e9}]]
+    }
+    if {$own <= 0 || abs($sum / $own - 1) > $branch_tolerance} {
+        lappend failures [format "supply branches sum to %.1f nA where the supply less the outputs is %.1f nA" \
+            [expr {$sum * 1e9}] [expr {$own * 1e9}]]
     }
     lassign [dict get $result largest_startup] current where
     if {$current > $startup_most} {
@@ -650,9 +721,18 @@ proc beibias::block::report {result} {
         [format "Ringing at tt, 27 C: overshoot %.2f %%, damping %.3f, phase margin %.1f deg against %.1f deg from the loop gain." \
             [expr {[dict get $ringing overshoot] * 100}] [dict get $ringing damping] [dict get $ringing margin] \
             [dict get $result typical_margin]] \
-        "" [format "PTAT current of the core at tt, 27 C: %.2f nA simulated, %.2f nA by hand (ln %d / (gm/ID %.2f per V x R1 %.3f Mohm)), ratio %.3f." \
+        "" [format "PTAT current of the core at tt, 27 C: %.2f nA simulated, %.2f nA from n UT ln K / R1 (ln %d / (gm/ID %.2f per V x R1 %.3f Mohm)), ratio %.3f." \
             [expr {[dict get $result ptat core] * 1e9}] [expr {[dict get $result ptat hand] * 1e9}] $beibias::block::mirror_ratio \
             [dict get $result ptat gm_id] [expr {[dict get $result ptat r1] / 1e6}] [dict get $result ptat ratio]] \
+        "" "Supply branches at tt, 27 C, from the drain current of each PMOS stack on vdd but the outputs." "" \
+        "| Branch | Current (nA) |" "|---|---|"
+    set sum 0.0
+    dict for {name current} [dict get $result branches] {
+        lappend lines [format "| %s | %.2f |" $name [expr {$current * 1e9}]]
+        set sum [expr {$sum + $current}]
+    }
+    lappend lines [format "| sum | %.2f |" [expr {$sum * 1e9}]] \
+        [format "| supply less the outputs | %.2f |" [expr {[dict get $result own_supply] * 1e9}]] \
         "" "Current of the start-up branch into the loops at 125 C." "" "| Run | Current (pA) |" "|---|---|"
     dict for {run current} [dict get $result startup] {
         lappend lines [format "| %s | %.1f |" $run [expr {$current * 1e12}]]

@@ -11,7 +11,7 @@ The tool runs in tclsh 8.6 with tcllib, and its layout part in Magic's Tcl shell
 | `make` | paints the leaf cells, tiles the test tiles, writes their GDS under build/gds and writes the block's netlist to build/cells |
 | `make tables` | sweeps both devices over corners, temperatures, drain voltages and geometries and writes the gm/ID and noise tables under build/tables (doc/tables.md) |
 | `make check-noise` | predicts the drain-current noise of every case in tests/cases/noise_devices from the tables and holds it against a direct ngspice .noise run within a factor of 1.3 (doc/noise_check.md) |
-| `make check-block` | runs the block's schematic for the headroom of every stack, the phase margin of the VGS/R2 loop with its ringing, the start-up current and the PTAT current against a hand value (doc/bias100n.md) |
+| `make check-block` | runs the block's schematic for the headroom of every stack, the phase margin of the VGS/R2 loop with its ringing, the start-up current, the supply branches and the PTAT current against n·UT·ln K / R1 (doc/bias100n.md) |
 | `make test` | builds as `make` and `make tables` do, runs the tcltest suites (tests/all.tcl), the noise check, the block check, `signoff run signoff/bias100n.toml` and the spread check on its report |
 | `make probes` | runs the short decks of benches/probes, whose figures the notes in doc/ quote |
 

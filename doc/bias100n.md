@@ -86,7 +86,7 @@ From `signoff run signoff/bias100n.toml` in `make test` on the schematic (spec i
 | bias line (line_diode, both sinks) | 38.9 |
 | total | 265.7 |
 
-The branches were read from the drain currents of every PMOS finger on vdd at the end of a supply ramp (a short run outside CI). Their sum agrees with the supply figure of the dc bench at tt within 1 nA. The budget of the architecture is 330 nA at tt.
+`make check-block` reads the branches from the drain current of every PMOS stack on vdd at the end of a supply ramp, and fails when they sum to more than the 330 nA of the architecture's budget or differ from the supply less the outputs of the same run by more than 2 %. They sum to 265.7 nA against 266.6 nA; we have not traced the remaining 1 nA.
 
 ### Checks of our own
 
@@ -98,11 +98,12 @@ The branches were read from the drain currents of every PMOS finger on vdd at th
 | phase margin of the VGS/R2 loop, every corner at −40, 27 and 125 °C | least 52.4° (ff_bcs_hot, −40 °C), 59.2° at tt, 27 °C | at least 45° |
 | ringing of a 0.2 nA step into d3 at tt, 27 °C | 4.9 % overshoot, damping 0.69, 64.7° | within 10° of the loop gain at tt |
 | start-up current at 125 °C, ff corners, 1.08 to 1.32 V | at most 120 pA | at most 1 nA |
-| PTAT current of M2 at tt, 27 °C | 39.7 nA simulated, 43.0 nA by hand | within 20 % |
+| PTAT current of M2 at tt, 27 °C | 39.7 nA simulated, 43.0 nA from n·UT·ln K / R1 | within 20 % |
+| supply branches at tt, 27 °C | 265.7 nA, against 266.6 nA of supply less the outputs | at most 330 nA, within 2 % |
 
 The headroom margin is VDS less VDSAT of the drain-side finger of each branch, because a series stack is saturated when that finger is. Diodes are printed but not judged: in weak inversion a diode's VDS, equal to its VGS, is below the model's saturation voltage by nature (core_nmos_diode sits at −79 mV at ff_wcs_hot, 125 °C). The start-up switches are not judged either, because they sit in triode or off by design.
 
-The hand PTAT current is ln 8 / (gm/ID · R1), with gm/ID 28.5 per volt from the unit table at the diode's current density (so n·UT = 35.0 mV) and R1 = 26 × 65.08 kΩ. The simulation is 8 % lower. The copy of the CTAT current into n1 (4.3 nA) raises M1's current over M2's, which the hand value leaves out.
+The calculated PTAT current is ln 8 / (gm/ID · R1), with gm/ID 28.5 per volt from the unit table at the diode's current density (so n·UT = 35.0 mV) and R1 = 26 × 65.08 kΩ. The simulation is 8 % lower. The copy of the CTAT current into n1 (4.3 nA) raises M1's current over M2's, which the formula leaves out.
 
 The phase margin from the ringing assumes a pole pair, from whose overshoot it takes the damping and then the margin. A factor of 2 in the margin or a swapped sign would put the two far apart.
 
