@@ -11,7 +11,6 @@ namespace eval beibias::block {
     variable ringing_step 0.2e-9        ;# A into d3
     variable ringing_tolerance 10.0     ;# degrees
     variable rhigh_segment 65.08e3      ;# ohm at tt, 27 C (benches/probes/leaf_units.sp)
-    variable mirror_ratio 8             ;# K, core_nmos_wide over core_nmos_diode
     variable hand_tolerance 0.2
     variable supply_budget 330e-9       ;# A at tt, 27 C
     variable branch_tolerance 0.02
@@ -283,8 +282,7 @@ proc beibias::block::core_control {drains vdd} {
 
 proc beibias::block::hand_ptat {sizing current} {
     variable rhigh_segment
-    variable mirror_ratio
-    foreach {name kind} {core_nmos_diode nmos_finger core_resistor rhigh_segment} {
+    foreach {name kind} {core_nmos_diode nmos_finger core_nmos_wide nmos_finger core_resistor rhigh_segment} {
         if {[dict get $sizing devices $name leaf] ne $kind} {
             error "hand PTAT: $name is not made of $kind"
         }
@@ -293,14 +291,17 @@ proc beibias::block::hand_ptat {sizing current} {
         error "hand PTAT: the simulated core current is '$current'"
     }
     set diode [dict get $sizing devices core_nmos_diode]
+    set wide [dict get $sizing devices core_nmos_wide]
+    set ratio [expr {double([dict get $wide parallel]) * [dict get $diode series]
+        / ([dict get $wide series] * [dict get $diode parallel])}]
     set width [expr {[dict get [beibias::leaf::unit nmos_finger] width] * [dict get $diode parallel]}]
     set stack [dict get $diode series]
     set gm_id [dict get [beibias::tables::lookup unit sg13_lv_nmos tt 27 0.2 $stack \
         [expr {$current / $width}]] gm_id]
     set resistor [dict get $sizing devices core_resistor]
     set r1 [expr {$rhigh_segment * [dict get $resistor series] / [dict get $resistor parallel]}]
-    set hand [expr {log($mirror_ratio) / ($gm_id * $r1)}]
-    return [dict create gm_id $gm_id r1 $r1 hand $hand ratio [expr {$hand / $current}]]
+    set hand [expr {log($ratio) / ($gm_id * $r1)}]
+    return [dict create k $ratio gm_id $gm_id r1 $r1 hand $hand ratio [expr {$hand / $current}]]
 }
 
 proc beibias::block::hand_agrees {ratio} {
@@ -721,8 +722,8 @@ proc beibias::block::report {result} {
         [format "Ringing at tt, 27 C: overshoot %.2f %%, damping %.3f, phase margin %.1f deg against %.1f deg from the loop gain." \
             [expr {[dict get $ringing overshoot] * 100}] [dict get $ringing damping] [dict get $ringing margin] \
             [dict get $result typical_margin]] \
-        "" [format "PTAT current of the core at tt, 27 C: %.2f nA simulated, %.2f nA from n UT ln K / R1 (ln %d / (gm/ID %.2f per V x R1 %.3f Mohm)), ratio %.3f." \
-            [expr {[dict get $result ptat core] * 1e9}] [expr {[dict get $result ptat hand] * 1e9}] $beibias::block::mirror_ratio \
+        "" [format "PTAT current of the core at tt, 27 C: %.2f nA simulated, %.2f nA from n UT ln K / R1 (ln %g / (gm/ID %.2f per V x R1 %.3f Mohm)), ratio %.3f." \
+            [expr {[dict get $result ptat core] * 1e9}] [expr {[dict get $result ptat hand] * 1e9}] [dict get $result ptat k] \
             [dict get $result ptat gm_id] [expr {[dict get $result ptat r1] / 1e6}] [dict get $result ptat ratio]] \
         "" "Supply branches at tt, 27 C, from the drain current of each PMOS stack on vdd but the outputs." "" \
         "| Branch | Current (nA) |" "|---|---|"

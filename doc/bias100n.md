@@ -32,7 +32,7 @@ The sizing in design/bias100n.sizing was chosen by simulation of the schematic o
 
 ### Why this topology
 
-- R1 stays rhigh, as the statement of work asks, and R2 is rppd (design review, finding R1). At 27 °C the PTAT copy is 26 % of the summed current at tt.
+- R1 stays rhigh, as the statement of work asks, and R2 is rppd (design review, finding R1). At tt and 27 °C the PTAT copy is 28 % of the summed current (a short run of the schematic outside CI).
 - The cascode on M2 takes its gate from d3, which sits two VGS above ground and hardly moves with the supply. It brought the worst line change of the architecture's probe from 4.3 % to 0.79 %.
 - The VGS/R2 loop biases its stack with its own current, so the CTAT current does not follow the PTAT core. A copy of the core current into d3 starts the loop from the core, and a 1/16 copy of the loop's current into n1 starts the core from the loop. Without the second copy the block can rest with the loop on and the core off (design review, C2).
 - The stack is 12 fingers in series. With 6, the stack and M2 were 80 mV short of saturation at ff_wcs_hot and 125 °C, where every NMOS leaks about 22 nA a finger at zero VGS and the follower's VGS falls to zero.
