@@ -56,7 +56,7 @@ The VGS/R2 loop has 42 to 50 dB of gain at DC. Its second pole is at g3, where t
 
 ## Simulated figures
 
-From `signoff run signoff/bias100n.toml` in `make test` on the schematic (spec items supply/schematic, iout/schematic and line/schematic). The output current is the worst of the eight outputs at each condition, and the line change is the worst over both vout and the three temperatures of the line row.
+From `signoff run signoff/bias100n.toml` on the schematic, in the clean-clone CI of commit 82aab7c (spec items supply/schematic, iout/schematic and line/schematic). The output current is the worst of the eight outputs at each condition, and the line change is the worst over both vout and the three temperatures of the line row.
 
 | Corner | Supply at 27 °C, 1.2 V (nA) | Least output (nA) | Greatest output (nA) | Worst line change (%) |
 |---|---|---|---|---|
@@ -90,7 +90,7 @@ From `signoff run signoff/bias100n.toml` in `make test` on the schematic (spec i
 
 ### Checks of our own
 
-`make check-block` (beibias/block.tcl) runs on the schematic and writes build/block_check/report.md.
+`make check-block` (beibias/block.tcl) runs on the schematic and writes build/block_check/report.md. The figures below are from its run in the clean-clone CI of commit 82aab7c.
 
 | Check | Figure | Holds |
 |---|---|---|
