@@ -391,6 +391,23 @@ proc beibias::block::branches {fingers figures} {
     return [list $branches [dict get $figures own_supply]]
 }
 
+# The ramp's voltages as a .nodeset for a netlist whose opened net is
+# split into the bench's nets node and gate.
+proc beibias::block::nodeset {values nets opened_nets} {
+    set nodeset {}
+    foreach net $nets {
+        if {![dict exists $values node_$net]} {
+            error "nodeset: no voltage of $net in the ramp"
+        }
+        if {$net in $opened_nets} {
+            lappend nodeset "v(xdut.$net)=[dict get $values node_$net]"
+        } else {
+            lappend nodeset "v(node)=[dict get $values node_$net]" "v(gate)=[dict get $values node_$net]"
+        }
+    }
+    return ".nodeset [join $nodeset]"
+}
+
 # LOOP GAIN
 # The loop is broken at the follower's gate by a source in series, which
 # keeps the operating point; the gate is a far higher impedance than the
@@ -461,9 +478,15 @@ proc beibias::block::margin_holds {margin} {
 # A small current step into the compensated node d3 of the closed loop. The
 # follower's source (g3) follows d3 through the second pole, so its
 # overshoot is that of the closed loop's pole pair.
-proc beibias::block::ringing_control {} {
+proc beibias::block::ringing_control {vdd} {
     return [list \
+        {*}[ramp $vdd {}] \
+        "let ramp_iout = i(vout1)\[last\]" \
+        "echo ramp_iout = \$&ramp_iout" \
         "tran 10n 200u" \
+        "let current = i(vout1)" \
+        "let op_iout = current\[0\]" \
+        "echo op_iout = \$&op_iout" \
         "let response = v(xdut.g3)" \
         "meas tran before avg response from=5u to=10u" \
         "meas tran after avg response from=150u to=200u" \
@@ -477,10 +500,15 @@ proc beibias::block::ringing_control {} {
 
 # Overshoot to phase margin through the damping of a pole pair.
 proc beibias::block::ringing_margin {figures} {
-    foreach key {before after peak trough} {
+    variable op_tolerance
+    foreach key {ramp_iout op_iout before after peak trough} {
         if {![dict exists $figures $key] || ![beibias::finite [dict get $figures $key]]} {
             error "ringing: no $key in the run"
         }
+    }
+    set ramp [dict get $figures ramp_iout]
+    if {$ramp == 0 || abs([dict get $figures op_iout] / $ramp - 1) > $op_tolerance} {
+        error "ringing: the run did not start at the operating point of the supply ramp"
     }
     dict with figures {}
     set step [expr {double($after) - $before}]
@@ -589,10 +617,6 @@ proc beibias::block::check {sizing limits folder {workers 0}} {
     if {![info exists typical]} {
         error "$limits has no tt corner for the ringing run"
     }
-    dict set decks ringing [write_deck [file join $folder ringing.sp] \
-        [deck "ringing tt 27 C" $opened $typical 27 [dict get $typical vdd] 0.4 [ringing_control] \
-            {gate node} [list "vclose gate node 0" "istep 0 node pwl(0 0 10u 0 10.01u $ringing_step)"]]]
-
     dict set decks core [write_deck [file join $folder core.sp] \
         [deck "core current tt 27 C" $netlist $typical 27 [dict get $typical vdd] 0.4 \
             [core_control $drains [dict get $typical vdd]]]]
@@ -604,30 +628,24 @@ proc beibias::block::check {sizing limits folder {workers 0}} {
 
     set figures [run_decks $decks $workers]
 
-    # Loop gain from the nodesets of the ramps
+    # Loop gain and ringing from the nodesets of the ramps
     set loop_decks {}
     foreach corner $corners {
         set name [dict get $corner name]
         foreach temp $temperatures {
-            set values [dict get $figures nets_${name}_$temp]
-            set nodeset {}
-            foreach net $nets {
-                if {![dict exists $values node_$net]} {
-                    error "nodeset: no voltage of $net at $name, $temp C"
-                }
-                if {$net in $opened_nets} {
-                    lappend nodeset "v(xdut.$net)=[dict get $values node_$net]"
-                } else {
-                    lappend nodeset "v(node)=[dict get $values node_$net]" "v(gate)=[dict get $values node_$net]"
-                }
-            }
+            set nodeset [nodeset [dict get $figures nets_${name}_$temp] $nets $opened_nets]
             set run loop_${name}_$temp
             dict set loop_decks $run [write_deck [file join $folder $run.sp] \
                 [deck "loop gain $name $temp C" $opened $corner $temp [dict get $corner vdd] 0.4 \
                     [loop_control [dict get $corner vdd]] {gate node} \
-                    [list "vinject gate node dc 0 ac 1" ".nodeset [join $nodeset]"]]]
+                    [list "vinject gate node dc 0 ac 1" $nodeset]]]
         }
     }
+    dict set loop_decks ringing [write_deck [file join $folder ringing.sp] \
+        [deck "ringing tt 27 C" $opened $typical 27 [dict get $typical vdd] 0.4 \
+            [ringing_control [dict get $typical vdd]] {gate node} \
+            [list "vclose gate node 0" "istep 0 node pwl(0 0 10u 0 10.01u $ringing_step)" \
+                [nodeset [dict get $figures nets_tt_27] $nets $opened_nets]]]]
     set figures [dict merge $figures [run_decks $loop_decks $workers]]
     set headroom {}
     set loops {}
