@@ -194,7 +194,7 @@ describes, and both were entered because they held for the plan.
      - Built. 40 cmim units (6.06 pF) on d3. ``make check-block`` breaks the
        loop at the follower's gate at every corner at −40, 27 and 125 °C with
        the block's own loads and fails below 45°; the least is 52.4°. The
-       ringing of a 0.2 nA step into d3 at tt gives 64.7° against 59.2° from
+       ringing of a 0.2 nA step into d3 at tt gives 63.9° against 59.2° from
        the loop gain. tests/block.test holds cases just below 45°, the least
        of several corners in both orders and missing or garbled runs.
    * - C2

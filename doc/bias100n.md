@@ -56,7 +56,7 @@ The VGS/R2 loop has 42 to 50 dB of gain at DC. Its second pole is at g3, where t
 
 ## Simulated figures
 
-From `signoff run signoff/bias100n.toml` on the schematic, in the clean-clone CI of commit 82aab7c (spec items supply/schematic, iout/schematic and line/schematic). The output current is the worst of the eight outputs at each condition, and the line change is the worst over both vout and the three temperatures of the line row.
+From `signoff run signoff/bias100n.toml` on the schematic, in the clean-clone CI of commit 05b2b80 (spec items supply/schematic, iout/schematic and line/schematic). The output current is the worst of the eight outputs at each condition, and the line change is the worst over both vout and the three temperatures of the line row.
 
 | Corner | Supply at 27 °C, 1.2 V (nA) | Least output (nA) | Greatest output (nA) | Worst line change (%) |
 |---|---|---|---|---|
@@ -90,13 +90,13 @@ From `signoff run signoff/bias100n.toml` on the schematic, in the clean-clone CI
 
 ### Checks of our own
 
-`make check-block` (beibias/block.tcl) runs on the schematic and writes build/block_check/report.md. The figures below are from its run in the clean-clone CI of commit 82aab7c.
+`make check-block` (beibias/block.tcl) runs on the schematic and writes build/block_check/report.md. The figures below are from its run in the clean-clone CI of commit 05b2b80.
 
 | Check | Figure | Holds |
 |---|---|---|
 | headroom at 1.08 V, outputs at 0.6 V, every corner at −40, 27 and 125 °C | least margin 3.0 mV (sink_ctat, ss_bcs_cold, 125 °C), then 10.6 mV (ctat_stack, ff_wcs_hot, 125 °C) | no judged stack below 0 mV |
 | phase margin of the VGS/R2 loop, every corner at −40, 27 and 125 °C | least 52.4° (ff_bcs_hot, −40 °C), 59.2° at tt, 27 °C | at least 45° |
-| ringing of a 0.2 nA step into d3 at tt, 27 °C | 4.9 % overshoot, damping 0.69, 64.7° | within 10° of the loop gain at tt |
+| ringing of a 0.2 nA step into d3 at tt, 27 °C | 5.6 % overshoot, damping 0.68, 63.9° | within 10° of the loop gain at tt |
 | start-up current at 125 °C, ff corners, 1.08 to 1.32 V | at most 120 pA | at most 1 nA |
 | PTAT current of M2 at tt, 27 °C | 39.7 nA simulated, 43.0 nA from n·UT·ln K / R1 | within 20 % |
 | supply branches at tt, 27 °C | 265.7 nA, against 266.6 nA of supply less the outputs | at most 330 nA, within 2 % |
@@ -110,6 +110,6 @@ The phase margin from the ringing assumes a pole pair, from whose overshoot it t
 ## Simulation notes
 
 - op does not converge at the cold slow corners: Newton, gmin stepping and source stepping fail, and ngspice's transient op of 10 µs ends before the block has started. The dc and line benches and our own op runs therefore take the operating point at the end of a dc sweep of the supply from 0 V. While the sweep is below vout, each output is held at the supply by a behavioural source in the bench, so that no output drain is forward biased into its well. No bench sets a .nodeset or an .ic. The sweep's first point, at 0 V, is itself found only by ngspice's transient fallback at the cold slow corners (the same happens with the supply source set to 0 V), and signoff notes this for the dc and line benches; every later point is a Newton solution from the one before.
-- The loop-gain runs need an op for the ac analysis. They take a .nodeset from a supply ramp of their own corner and temperature, and fail when the op's output current differs from the ramp's by more than 2 %. These runs are our check of the loop, not signoff benches.
+- The loop-gain runs need an op for the ac analysis, and the ringing run one for its transient. They take a .nodeset from a supply ramp of their own corner and temperature, and fail when the op's output current differs from the ramp's by more than 2 %. These runs are our check of the loop, not signoff benches. The ringing started from the op found from scratch gave 4.9 % overshoot (64.7°) in the CI of 82aab7c, and from the nodeset 5.6 % (63.9°), the same 1 % kind of difference as the ramp steps below.
 - At ss_wcs_cold, −40 °C the end of the ramp depends on its step by about 1 %: 91.08 nA with steps of 10 mV and 90.20 nA with 20 mV. The core's nets agree to 0.1 mV; the difference is in pf, which is fed only through the 77 segments of R_f and carries the outputs' gate leakage (pf sits 1.8 to 2.4 mV above pb). We have not found its cause. The benches use 10 mV steps for dc and 20 mV for line.
 - Every run prints many warnings of the kit's R3 resistor model that a voltage exceeds vmax.
