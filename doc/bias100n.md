@@ -110,6 +110,6 @@ The phase margin from the ringing assumes a pole pair, from whose overshoot it t
 ## Simulation notes
 
 - op does not converge at the cold slow corners: Newton, gmin stepping and source stepping fail, and ngspice's transient op of 10 µs ends before the block has started. The dc and line benches and our own op runs therefore take the operating point at the end of a dc sweep of the supply from 0 V. While the sweep is below vout, each output is held at the supply by a behavioural source in the bench, so that no output drain is forward biased into its well. No bench sets a .nodeset or an .ic. The sweep's first point, at 0 V, is itself found only by ngspice's transient fallback at the cold slow corners (the same happens with the supply source set to 0 V), and signoff notes this for the dc and line benches; every later point is a Newton solution from the one before.
-- The loop-gain runs need an op for the ac analysis, and the ringing run one for its transient. They take a .nodeset from a supply ramp of their own corner and temperature, and fail when the op's output current differs from the ramp's by more than 2 %. These runs are our check of the loop, not signoff benches. The ringing started from the op found from scratch gave 4.9 % overshoot (64.7°) in the CI of 82aab7c, and from the nodeset 5.6 % (63.9°), the same 1 % kind of difference as the ramp steps below.
+- The loop-gain runs need an op for the ac analysis, and the ringing run one for its transient. They take a .nodeset from a supply ramp of their own corner and temperature, and fail when the op's output current differs from the ramp's by more than 2 %. These runs are our check of the loop, not signoff benches. The ringing started from the op found from scratch gave 4.9 % overshoot (64.7°) in the CI of 82aab7c, and from the nodeset 5.6 % (63.9°). We have not found which start is nearer to the settled loop.
 - At ss_wcs_cold, −40 °C the end of the ramp depends on its step by about 1 %: 91.08 nA with steps of 10 mV and 90.20 nA with 20 mV. The core's nets agree to 0.1 mV; the difference is in pf, which is fed only through the 77 segments of R_f and carries the outputs' gate leakage (pf sits 1.8 to 2.4 mV above pb). We have not found its cause. The benches use 10 mV steps for dc and 20 mV for line.
 - Every run prints many warnings of the kit's R3 resistor model that a voltage exceeds vmax.
