@@ -412,11 +412,14 @@ proc beibias::block::nodeset {values nets opened_nets} {
 # The loop is broken at the follower's gate by a source in series, which
 # keeps the operating point; the gate is a far higher impedance than the
 # compensated node that drives it.
+# A supply ramp whose output current the later op is checked against.
+proc beibias::block::reference_ramp {vdd} {
+    return [list {*}[ramp $vdd {}] "let ramp_iout = i(vout1)\[last\]" "echo ramp_iout = \$&ramp_iout"]
+}
+
 proc beibias::block::loop_control {vdd} {
     return [list \
-        {*}[ramp $vdd {}] \
-        "let ramp_iout = i(vout1)\[last\]" \
-        "echo ramp_iout = \$&ramp_iout" \
+        {*}[reference_ramp $vdd] \
         "op" \
         "let op_iout = i(vout1)" \
         "echo op_iout = \$&op_iout" \
@@ -480,9 +483,7 @@ proc beibias::block::margin_holds {margin} {
 # overshoot is that of the closed loop's pole pair.
 proc beibias::block::ringing_control {vdd} {
     return [list \
-        {*}[ramp $vdd {}] \
-        "let ramp_iout = i(vout1)\[last\]" \
-        "echo ramp_iout = \$&ramp_iout" \
+        {*}[reference_ramp $vdd] \
         "tran 10n 200u" \
         "let current = i(vout1)" \
         "let op_iout = current\[0\]" \
