@@ -35,7 +35,7 @@ The sizing in design/bias100n.sizing was chosen by simulation of the schematic o
 - R1 stays rhigh, as the statement of work asks, and R2 is rppd (design review, finding R1). At tt and 27 °C the PTAT copy is 28 % of the summed current (a short run of the schematic outside CI).
 - The cascode on M2 takes its gate from d3, which sits two VGS above ground and hardly moves with the supply. It brought the worst line change of the architecture's probe from 4.3 % to 0.79 %.
 - The VGS/R2 loop biases its stack with its own current, so the CTAT current does not follow the PTAT core. A copy of the core current into d3 starts the loop from the core, and a 1/16 copy of the loop's current into n1 starts the core from the loop. Without the second copy the block can rest with the loop on and the core off (design review, C2).
-- The stack is 12 fingers in series. With 6, the stack and M2 were 80 mV short of saturation at ff_wcs_hot and 125 °C, where every NMOS leaks about 22 nA a finger at zero VGS and the follower's VGS falls to zero.
+- The stack is 12 fingers in series. With 6, in a short run outside CI, the stack and M2 were 80 mV short of saturation at ff_wcs_hot and 125 °C, where every NMOS leaks about 22 nA a finger at zero VGS and the follower's VGS falls to zero.
 - The sinks run in weak inversion with long channels, and the bias-line diode is ten fingers in series, so it carries 0.4 of an output's current at the outputs' current density (finding C4).
 
 ### Start-up
@@ -52,7 +52,7 @@ The current that the start-up branch puts into the loops at 125 °C is at most 1
 
 ### Compensation
 
-The VGS/R2 loop has 42 to 50 dB of gain at DC. Its second pole is at g3, where the stack and the CTAT sink (42 fingers in all) load the follower. In our runs with a stack of 6 fingers and a follower of two fingers in parallel, 10 cmim units on d3 left a least phase margin of 34° and 20 units 57.5°. The stack of 12 fingers in series, the CTAT sink of 30 and a follower of two fingers in series then brought 20 units down to 20.5°, and 40 units (6.06 pF) give 52.4°. The loop is broken at the follower's gate by a series source, which keeps the op, and runs at every corner at −40, 27 and 125 °C with all the block's own loads on it.
+The VGS/R2 loop has 42 to 50 dB of gain at DC. Its second pole is at g3, where the stack and the CTAT sink (42 fingers in all) load the follower. In short runs of the schematic outside CI, with a stack of 6 fingers and a follower of two fingers in parallel, 10 cmim units on d3 left a least phase margin of 34° and 20 units 57.5°. The stack of 12 fingers in series, the CTAT sink of 30 and a follower of two fingers in series then brought 20 units down to 20.5°, and 40 units (6.06 pF) give 52.4°. The loop is broken at the follower's gate by a series source, which keeps the op, and runs at every corner at −40, 27 and 125 °C with all the block's own loads on it.
 
 ## Simulated figures
 
@@ -111,5 +111,5 @@ The phase margin from the ringing assumes a pole pair, from whose overshoot it t
 
 - op does not converge at the cold slow corners: Newton, gmin stepping and source stepping fail, and ngspice's transient op of 10 µs ends before the block has started. The dc and line benches and our own op runs therefore take the operating point at the end of a dc sweep of the supply from 0 V. While the sweep is below vout, each output is held at the supply by a behavioural source in the bench, so that no output drain is forward biased into its well. No bench sets a .nodeset or an .ic. The sweep's first point, at 0 V, is itself found only by ngspice's transient fallback at the cold slow corners (the same happens with the supply source set to 0 V), and signoff notes this for the dc and line benches; every later point is a Newton solution from the one before.
 - The loop-gain runs need an op for the ac analysis, and the ringing run one for its transient. They take a .nodeset from a supply ramp of their own corner and temperature, and fail when the op's output current differs from the ramp's by more than 2 %. These runs are our check of the loop, not signoff benches. The ringing started from the op found from scratch gave 4.9 % overshoot (64.7°) in the CI of 82aab7c, and from the nodeset 5.6 % (63.9°). We have not found which start is nearer to the settled loop.
-- At ss_wcs_cold, −40 °C the end of the ramp depends on its step by about 1 %: 91.08 nA with steps of 10 mV and 90.20 nA with 20 mV. The core's nets agree to 0.1 mV; the difference is in pf, which is fed only through the 77 segments of R_f and carries the outputs' gate leakage (pf sits 1.8 to 2.4 mV above pb). We have not found its cause. The benches use 10 mV steps for dc and 20 mV for line.
+- In short runs outside CI at ss_wcs_cold, −40 °C, the end of the ramp depended on its step by about 1 %: 91.08 nA with steps of 10 mV and 90.20 nA with 20 mV. The core's nets agree to 0.1 mV; the difference is in pf, which is fed only through the 77 segments of R_f and carries the outputs' gate leakage (pf sits 1.8 to 2.4 mV above pb). We have not found its cause. The benches use 10 mV steps for dc and 20 mV for line.
 - Every run prints many warnings of the kit's R3 resistor model that a voltage exceeds vmax.
