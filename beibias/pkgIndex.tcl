@@ -6,6 +6,8 @@ package ifneeded beibias 0.1 [list apply {{dir} {
     source [file join $dir tables.tcl]
     source [file join $dir noise.tcl]
     source [file join $dir predict.tcl]
+    source [file join $dir blocknoise.tcl]
+    source [file join $dir trnoise.tcl]
     source [file join $dir netlist.tcl]
     source [file join $dir block.tcl]
     source [file join $dir layout.tcl]
