@@ -1,0 +1,50 @@
+bias100n Monte Carlo bench
+* One mismatch sample a run: signoff sets the seed and the kit's mismatch
+* models for each of the mismatch row's samples, so this deck draws nothing
+* itself. It prints one value a sample, the difference of outputs 1 and 8
+* relative to their mean, in percent and signed.
+xdut vdd 0 out1 out2 out3 out4 out5 out6 out7 out8 bias100n
+vdd vdd 0 {vdd}
+
+* OUTPUT LOADS
+* Each output is held at vout as in benches/dc.sp, the bench whose holds
+* these are, so that the eight outputs see the same load as in the dc row.
+vout1 out1 hold1 0
+bhold1 hold1 0 v = min({vout}, v(vdd))
+vout2 out2 hold2 0
+bhold2 hold2 0 v = min({vout}, v(vdd))
+vout3 out3 hold3 0
+bhold3 hold3 0 v = min({vout}, v(vdd))
+vout4 out4 hold4 0
+bhold4 hold4 0 v = min({vout}, v(vdd))
+vout5 out5 hold5 0
+bhold5 hold5 0 v = min({vout}, v(vdd))
+vout6 out6 hold6 0
+bhold6 hold6 0 v = min({vout}, v(vdd))
+vout7 out7 hold7 0
+bhold7 hold7 0 v = min({vout}, v(vdd))
+vout8 out8 hold8 0
+bhold8 hold8 0 v = min({vout}, v(vdd))
+
+.control
+set num_threads=1
+
+* OPERATING POINT
+* signoff runs the samples of the mismatch row at the typical corner only
+* (tt, 1.2 V, 27 C), where op converges by source stepping. The cold slow
+* corners, where op fails and benches/dc.sp ramps the supply, are not run.
+op
+
+* PAIR MISMATCH
+let first = i(vout1)
+let last = i(vout8)
+let pair_mismatch_pct = 100 * (first - last) / ((first + last) / 2)
+echo pair_mismatch_pct = $&pair_mismatch_pct
+
+* PAIR CURRENT
+* No row judges it. It shows in each run that the block had started, since
+* a near-zero pair would give a ratio of noise.
+let pair_mean_na = (first + last) / 2 * 1e9
+echo pair_mean_na = $&pair_mean_na
+.endc
+.end
