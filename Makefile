@@ -2,7 +2,7 @@ BEIBIAS := tclsh beibias/beibias
 CONFIG := signoff/bias100n.toml
 PROBES := $(basename $(notdir $(wildcard benches/probes/*.sp)))
 
-.PHONY: all leaf tiles netlist tables check-noise check-block test probes clean
+.PHONY: all leaf tiles netlist tables check-noise check-block test probes characterise clean
 
 all: tiles netlist
 
@@ -34,10 +34,16 @@ test: all tables
 	$(BEIBIAS) check-block design/bias100n.sizing
 	signoff run $(CONFIG)
 	$(BEIBIAS) spread build/signoff/bias100n/report.json iout/schematic
+	$(BEIBIAS) mismatch build/signoff/bias100n/report.json mismatch/schematic
 
 # Short runs behind figures in the notes, outside CI.
 probes:
 	$(BEIBIAS) probe $(PROBES)
+
+# 300 mismatch samples of the mc bench at tt, seeds 1 to 300, outside CI.
+characterise:
+	signoff sim $(CONFIG) mc --schematic --samples 300 -j 2
+	$(BEIBIAS) mismatch-budget build/signoff/bias100n.sim.mc/spec/values.csv
 
 clean:
 	rm -rf build

@@ -12,8 +12,9 @@ The tool runs in tclsh 8.6 with tcllib, and its layout part in Magic's Tcl shell
 | `make tables` | sweeps both devices over corners, temperatures, drain voltages and geometries and writes the gm/ID and noise tables under build/tables (doc/tables.md) |
 | `make check-noise` | predicts the drain-current noise of every case in tests/cases/noise_devices from the tables and holds it against a direct ngspice .noise run within a factor of 1.3 (doc/noise_check.md) |
 | `make check-block` | runs the block's schematic for the headroom of every stack, the phase margin of the VGS/R2 loop with its ringing, the start-up current, the supply branches and the PTAT current against n·UT·ln K / R1 (doc/bias100n.md) |
-| `make test` | builds as `make` and `make tables` do, runs the tcltest suites (tests/all.tcl), the noise check, the block check, `signoff run signoff/bias100n.toml` and the spread check on its report |
+| `make test` | builds as `make` and `make tables` do, runs the tcltest suites (tests/all.tcl), the noise check, the block check, `signoff run signoff/bias100n.toml`, and the spread and mismatch checks on its report |
 | `make probes` | runs the short decks of benches/probes, whose figures the notes in doc/ quote |
+| `make characterise` | runs 300 mismatch samples of the mc bench at tt, outside CI, and fails when their σ exceeds 0.7 % (doc/bias100n.md) |
 
 `tclsh beibias/beibias lookup KIND DEVICE CORNER TEMP VDS GEOMETRY IDW` prints one table entry, for example `lookup unit sg13_lv_pmos tt 27 0.6 4 1e-7` for a stack of four PMOS leaf fingers at 100 nA. `tclsh beibias/beibias tables --workers N` builds the tables on N cores rather than all.
 
@@ -40,10 +41,10 @@ signoff is the sign-off of the project. It runs the kit's DRC and LVS decks, ext
 
 | Folder | Contents |
 |---|---|
-| beibias/ | the Tcl package (kit, spice, sweep, tables, noise, predict, netlist, block), its command beibias/beibias and the Magic and KLayout steps under beibias/layout |
+| beibias/ | the Tcl package (kit, spice, sweep, tables, noise, predict, netlist, block, mismatch), its command beibias/beibias and the Magic and KLayout steps under beibias/layout |
 | design/ | the block's sizing (design/bias100n.sizing) |
 | cells/ | leaf-cell paint scripts and their .mag views (cells/leaf), tile schematics, the tile list, the generated block netlist |
-| benches/ | signoff's dc and line benches; benches/probes holds the short runs behind figures in the notes |
+| benches/ | signoff's dc, line and mc benches; benches/probes holds the short runs behind figures in the notes |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | tcltest suites, tests/cases (own inputs), tests/fixtures (taken from elsewhere), tests/faults (patches) |
 | doc/ | design notes and the design review table |
