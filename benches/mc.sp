@@ -1,14 +1,9 @@
 bias100n Monte Carlo bench
-* One mismatch sample a run: signoff sets the seed and the kit's mismatch
-* models for each of the mismatch row's samples, so this deck draws nothing
-* itself. It prints one value a sample, the difference of outputs 1 and 8
-* relative to their mean, in percent and signed.
 xdut vdd 0 out1 out2 out3 out4 out5 out6 out7 out8 bias100n
 vdd vdd 0 {vdd}
 
 * OUTPUT LOADS
-* Each output is held at vout as in benches/dc.sp, the bench whose holds
-* these are, so that the eight outputs see the same load as in the dc row.
+* Each output is held at vout as in benches/dc.sp.
 vout1 out1 hold1 0
 bhold1 hold1 0 v = min({vout}, v(vdd))
 vout2 out2 hold2 0
@@ -36,6 +31,7 @@ set num_threads=1
 op
 
 * PAIR MISMATCH
+* signoff sets the seed and the mismatch models of each sample.
 let first = i(vout1)
 let last = i(vout8)
 let pair_mismatch_pct = 100 * (first - last) / ((first + last) / 2)
