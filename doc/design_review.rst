@@ -114,9 +114,12 @@ describes, and both were entered because they held for the plan.
      - Medium
      - σ is budgeted with the full formula of the kit, and fingers are at
        least 1 µm wide.
-     - Built in part, with leaf fingers 1 µm (PMOS) and 2 µm (NMOS) wide. The
-       300-sample Monte Carlo run on the finger netlist (σ at most 0.7 %) comes
-       with the Monte Carlo bench, not built yet.
+     - Built, with leaf fingers 1 µm (PMOS) and 2 µm (NMOS) wide.
+       `make characterise`, outside CI, runs 300 samples of the mc bench on
+       the finger netlist at tt and fails above 0.7 %. It gave 0.451 %, and
+       the kit's full formula gives 0.459 % (doc/bias100n.md). `beibias
+       mismatch` holds the σ of signoff's 40 samples within 25 % of the
+       formula in CI.
    * - R9
      - The supply row runs at all seven corners at 27 °C, and at ss_bcs the
        summed current is 1.52 to 1.59 times tt, so 300 nA at tt becomes 456 to

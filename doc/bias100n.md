@@ -107,6 +107,36 @@ The calculated PTAT current is ln 8 / (gm/ID · R1), with gm/ID 28.5 per volt fr
 
 The phase margin from the ringing assumes a pole pair, from whose overshoot it takes the damping and then the margin. A factor of 2 in the margin or a swapped sign would put the two far apart.
 
+## Monte Carlo
+
+benches/mc.sp holds the eight outputs at 0.4 V, takes op, and prints pair_mismatch_pct, the difference of outputs 1 and 8 over their mean in percent, signed, once a sample. It also prints pair_mean_na, which no row judges, to show that each sample has started. signoff runs the mismatch row's samples at tt only, since a row with samples and no corners of its own runs at the typical corner, and there op converges by source stepping. A copy of the bench that took its point from a supply ramp, as the dc bench does, gave the same 40-sample σ to 1e-6 % (short run outside CI). signoff gives sample k the ngspice seed k, so its 40 samples are seeds 1 to 40, and `make characterise` runs seeds 1 to 300, of which the first 40 are the same samples.
+
+| Figure | Samples (seeds) | σ of pair_mismatch_pct | Run |
+|---|---|---|---|
+| kit's formula | | 0.459 % | `beibias mismatch`, from the sizing and the unit tables |
+| mismatch/schematic | 40 (1 to 40) | 0.403 % | `signoff run signoff/bias100n.toml --only spec`, on the branch of this change outside CI |
+| `make characterise` | 300 (1 to 300) | 0.451 % | `signoff sim signoff/bias100n.toml mc --schematic --samples 300 -j 2` |
+
+The 300 samples stay within the 0.7 % of the budget (design review, finding R8), and `make characterise` fails above it. Their mean current ranged from 88.7 to 100.8 nA, and the mean of pair_mismatch_pct was 0.018 %. Taken 40 consecutive seeds at a time, the σ ranged from 0.403 to 0.542 %.
+
+### The kit's formula
+
+The kit draws, once for each instance, a threshold shift of σ 2.2 mV·µm/√(W·L) and a mobility factor of σ 0.33 %·µm/√(W·L) for a PMOS, and it adds 4 nm to W and 2 nm to L with no area scaling. beibias reads the four values from the kit's mismatch parameters. For a finger of 1 µm by 10 µm they are 0.696 mV, 0.104 %, 0.4 % of W and 0.02 % of L.
+
+A series stack carries the current of its mean finger conductance, so the mobility, width and length variances of an output fall by the finger count. A threshold shift of one finger acts with a share equal to the drop of inversion charge across that finger. The shares are equal in weak inversion and grow towards the drain in strong inversion, so the threshold variance exceeds that of a single device of four times the area by the stack factor, the finger count times the sum of the squared shares. beibias takes the output stack's gm/ID of 6.52 at 100 nA and its weak-inversion gm/ID of 31.9 from the unit table (tt, 27 °C, 0.8 V across the stack), and finds shares of 0.149, 0.176, 0.228 and 0.447 from the source finger up, a stack factor of 1.22. The probe benches/probes/stack_shares.sp lowers one finger's gate by 1 mV at a time and gives 0.143, 0.173, 0.228 and 0.455, a factor of 1.24 (`make probes`).
+
+| Term of one output | σ (%) |
+|---|---|
+| threshold, gm/ID times σVT | 0.250 |
+| mobility | 0.052 |
+| width, 4 nm | 0.200 |
+| length, 2 nm | 0.010 |
+| all | 0.325 |
+
+The bias line is common to all outputs, so only the two output devices differ, and the pair's σ is √2 times that of one output, 0.459 %. The width term is 38 % of the variance.
+
+`beibias mismatch` (in `make test`) reads the σ of the 40 samples from the item mismatch/schematic of report.json and fails when it is more than 25 % from the formula. A σ from 40 samples has a standard error of 11.3 %, and 25 % is 2.2 of those. The 40 samples give 0.877 of the formula and the 300 samples 0.981.
+
 ## Simulation notes
 
 - op does not converge at the cold slow corners: Newton, gmin stepping and source stepping fail, and ngspice's transient op of 10 µs ends before the block has started. The dc and line benches and our own op runs therefore take the operating point at the end of a dc sweep of the supply from 0 V. While the sweep is below vout, each output is held at the supply by a behavioural source in the bench, so that no output drain is forward biased into its well. No bench sets a .nodeset or an .ic. The sweep's first point, at 0 V, is itself found only by ngspice's transient fallback at the cold slow corners (the same happens with the supply source set to 0 V), and signoff notes this for the dc and line benches; every later point is a Newton solution from the one before.
