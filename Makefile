@@ -34,6 +34,7 @@ test: all tables
 	$(BEIBIAS) check-block design/bias100n.sizing
 	signoff run $(CONFIG)
 	$(BEIBIAS) spread build/signoff/bias100n/report.json iout/schematic
+	$(BEIBIAS) drift build/signoff/bias100n/report.json
 
 # Short runs behind figures in the notes, outside CI.
 probes:

@@ -12,7 +12,7 @@ The tool runs in tclsh 8.6 with tcllib, and its layout part in Magic's Tcl shell
 | `make tables` | sweeps both devices over corners, temperatures, drain voltages and geometries and writes the gm/ID and noise tables under build/tables (doc/tables.md) |
 | `make check-noise` | predicts the drain-current noise of every case in tests/cases/noise_devices from the tables and holds it against a direct ngspice .noise run within a factor of 1.3 (doc/noise_check.md) |
 | `make check-block` | runs the block's schematic for the headroom of every stack, the phase margin of the VGS/R2 loop with its ringing, the start-up current, the supply branches and the PTAT current against n·UT·ln K / R1 (doc/bias100n.md) |
-| `make test` | builds as `make` and `make tables` do, runs the tcltest suites (tests/all.tcl), the noise check, the block check, `signoff run signoff/bias100n.toml` and the spread check on its report |
+| `make test` | builds as `make` and `make tables` do, runs the tcltest suites (tests/all.tcl), the noise check, the block check, `signoff run signoff/bias100n.toml`, the spread check on its report and the drift check |
 | `make probes` | runs the short decks of benches/probes, whose figures the notes in doc/ quote |
 
 `tclsh beibias/beibias lookup KIND DEVICE CORNER TEMP VDS GEOMETRY IDW` prints one table entry, for example `lookup unit sg13_lv_pmos tt 27 0.6 4 1e-7` for a stack of four PMOS leaf fingers at 100 nA. `tclsh beibias/beibias tables --workers N` builds the tables on N cores rather than all.
@@ -20,6 +20,8 @@ The tool runs in tclsh 8.6 with tcllib, and its layout part in Magic's Tcl shell
 `tclsh beibias/beibias predict KEY VALUE ...` predicts the drain-current noise of one device, for example `predict device sg13_lv_nmos corner tt temp 27 vds 0.6 w 2 l 0.7 id 100e-9`, or of a stack of leaf fingers counted as one device (`stack 3` in place of `w` and `l`, and `gm_id 8` in place of `id` where the bias is given by gm/ID). It prints the looked-up values, the spot noise at 1 Hz and 10 kHz in A/√Hz and the rms noise from 1 Hz to 10 kHz. The keys `at` and `band` take other spot frequencies and another band, and a case file of tests/cases/noise_devices can stand in for the keys. The noise calculator behind it is beibias/noise.tcl, written from the equations of the Noise Tutorial.
 
 `tclsh beibias/beibias netlist [SIZING [NETLIST]]` writes the block's netlist from design/bias100n.sizing to cells/bias100n.spice, the committed copy, which signoff holds equal to the one that `make` writes. `tclsh beibias/beibias spread REPORT [ITEM]` reads the least and greatest output current of signoff's iout item from report.json and fails when their ratio is above 2.3.
+
+`tclsh beibias/beibias drift REPORT [FIGURE]` reads the drift of output 1 from report.json (spec.drift.schematic), runs the dc bench's supply ramp of the block's netlist at tt at −40, 27 and 125 °C and fails when the box-method drift of those three currents differs from the report's by more than 0.5 %.
 
 tests/all.tcl ends with a line "N passed, M failed". A failing case that is listed under misses: in signoff/pending is printed apart and does not fail the run.
 
@@ -43,7 +45,7 @@ signoff is the sign-off of the project. It runs the kit's DRC and LVS decks, ext
 | beibias/ | the Tcl package (kit, spice, sweep, tables, noise, predict, netlist, block), its command beibias/beibias and the Magic and KLayout steps under beibias/layout |
 | design/ | the block's sizing (design/bias100n.sizing) |
 | cells/ | leaf-cell paint scripts and their .mag views (cells/leaf), tile schematics, the tile list, the generated block netlist |
-| benches/ | signoff's dc and line benches; benches/probes holds the short runs behind figures in the notes |
+| benches/ | signoff's dc, line and tempco benches; benches/probes holds the short runs behind figures in the notes |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | tcltest suites, tests/cases (own inputs), tests/fixtures (taken from elsewhere), tests/faults (patches) |
 | doc/ | design notes and the design review table |

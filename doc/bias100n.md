@@ -107,6 +107,20 @@ The calculated PTAT current is ln 8 / (gm/ID · R1), with gm/ID 28.5 per volt fr
 
 The phase margin from the ringing assumes a pole pair, from whose overshoot it takes the damping and then the margin. A factor of 2 in the margin or a swapped sign would put the two far apart.
 
+### Temperature drift
+
+The tempco bench sweeps the temperature at tt in steps of 1 K, from 27 °C up to 125 °C and from 27 °C down to −40 °C, so that every point is a Newton solution from its neighbour. Both sweeps must start and end on the dc bench's operating point at the same temperature within 0.1 %, or the bench prints no figure. The drift of output 1 is its greatest less its least current over both sweeps, over the current at 27 °C times 165 K.
+
+| Output 1 at tt, 1.2 V, 0.4 V out | Current (nA) |
+|---|---|
+| −40 °C | 92.14 |
+| 27 °C | 93.94 |
+| 125 °C | 103.67 |
+| drift, swept | 744.0 ppm/K |
+| drift by hand from the three currents | 744.2 ppm/K |
+
+The swept figure is from `signoff sim signoff/bias100n.toml tempco --schematic --corner tt` (10.8 s), and the three currents from `beibias drift`, which runs the dc bench's supply ramp at each temperature. The two values agree within 0.02 %, so the least and greatest currents of the sweep lie at −40 and 125 °C. The drift is a stretch row without a limit. `make test` runs `beibias drift` on the report of signoff's run and fails when the two values differ by more than 0.5 %.
+
 ## Simulation notes
 
 - op does not converge at the cold slow corners: Newton, gmin stepping and source stepping fail, and ngspice's transient op of 10 µs ends before the block has started. The dc and line benches and our own op runs therefore take the operating point at the end of a dc sweep of the supply from 0 V. While the sweep is below vout, each output is held at the supply by a behavioural source in the bench, so that no output drain is forward biased into its well. No bench sets a .nodeset or an .ic. The sweep's first point, at 0 V, is itself found only by ngspice's transient fallback at the cold slow corners (the same happens with the supply source set to 0 V), and signoff notes this for the dc and line benches; every later point is a Newton solution from the one before.
