@@ -35,6 +35,7 @@ test: all tables
 	signoff run $(CONFIG)
 	$(BEIBIAS) spread build/signoff/bias100n/report.json iout/schematic
 	$(BEIBIAS) mismatch build/signoff/bias100n/report.json mismatch/schematic
+	$(BEIBIAS) drift build/signoff/bias100n/report.json
 
 # Short runs behind figures in the notes, outside CI.
 probes:
