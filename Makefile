@@ -2,7 +2,7 @@ BEIBIAS := tclsh beibias/beibias
 CONFIG := signoff/bias100n.toml
 PROBES := $(basename $(notdir $(wildcard benches/probes/*.sp)))
 
-.PHONY: all leaf tiles netlist tables check-noise check-block test probes characterise clean
+.PHONY: all leaf tiles netlist tables check-noise check-trnoise check-block test probes characterise clean
 
 all: tiles netlist
 
@@ -20,9 +20,14 @@ netlist:
 tables:
 	$(BEIBIAS) tables
 
-# Predicted device noise against direct .noise runs, from the built tables.
+# Predicted device noise against direct .noise runs and the block's own, from the built tables.
 check-noise:
 	$(BEIBIAS) check-noise tests/cases/noise_devices
+	$(BEIBIAS) block-noise design/bias100n.sizing
+
+# Transient noise of the block's largest sources against its .noise run, outside CI.
+check-trnoise:
+	$(BEIBIAS) check-trnoise design/bias100n.sizing
 
 # Headroom, loop gain, ringing, start-up current and PTAT current of the schematic.
 check-block:
@@ -31,6 +36,7 @@ check-block:
 test: all tables
 	tclsh tests/all.tcl
 	$(BEIBIAS) check-noise tests/cases/noise_devices
+	$(BEIBIAS) block-noise design/bias100n.sizing
 	$(BEIBIAS) check-block design/bias100n.sizing
 	signoff run $(CONFIG)
 	$(BEIBIAS) spread build/signoff/bias100n/report.json iout/schematic

@@ -440,6 +440,7 @@ proc beibias::blocknoise::check {sizing_path limits pending folder {workers 0}} 
     set chain [lrepeat $expected 0.0]
     set verdicts {outside {} listed {} stale {}}
     set all {}
+    set unpredicted [lrepeat $expected 0.0]
     foreach group $groups {
         set name [dict get $group name]
         set squares [dict get $gains $name]
@@ -454,6 +455,7 @@ proc beibias::blocknoise::check {sizing_path limits pending folder {workers 0}} 
             set row [list $name [format %.4g [dict get $case id]] [format %.3f [dict get $case vds]]]
             if {[catch {beibias::predict::device $case} prediction]} {
                 lappend rows "| [join $row { | }] | - | - | - | - | no prediction: $prediction |"
+                set unpredicted [lmap a $unpredicted b [dict get $contributions $name all] {expr {$a + $b}}]
                 set verdict [verdict 0 $name $misses]
                 dict lappend verdicts $verdict $name
                 continue
@@ -478,6 +480,7 @@ proc beibias::blocknoise::check {sizing_path limits pending folder {workers 0}} 
     set predicted_total [expr {sqrt([band_power $frequencies $chain])}]
     set chain_ratio [expr {$predicted_total / $simulated_total}]
     set left_out [expr {[band_power $frequencies $others] / ($simulated_total * $simulated_total)}]
+    set unpredicted [expr {[band_power $frequencies $unpredicted] / ($simulated_total * $simulated_total)}]
     set current [dict get $bias output_current]
 
     set lines [list \
@@ -494,5 +497,5 @@ proc beibias::blocknoise::check {sizing_path limits pending folder {workers 0}} 
     return [dict create lines $lines devices [llength $groups] outside [dict get $verdicts outside] \
         listed [dict get $verdicts listed] stale [dict get $verdicts stale] worst $worst worst_device $worst_device simulated_total $simulated_total \
         predicted_total $predicted_total chain_ratio $chain_ratio chain_holds [chain_holds $chain_ratio] \
-        current $current left_out $left_out]
+        current $current left_out $left_out unpredicted $unpredicted]
 }

@@ -1,25 +1,23 @@
 namespace eval beibias::trnoise {
     variable run_length 0.05            ;# s
-    variable step 10e-6                 ;# s, one random sample a step
-    variable bins_below 5               ;# lowest bin of the band, in 1/run_length
-    variable band_high 1e4              ;# Hz
+    variable step 10e-6                 ;# s, one sample a step
+    variable band {316.227766 1e4}      ;# Hz, points of the .noise grid
     variable share 0.95                 ;# of the .noise power, taken by the sources
     variable tolerance 0.2
-    variable poles_per_decade 2
     variable seeds {1 2}
 
-    # ngspice's trnoise draws a new sequence on every run under any seed
-    # setting, so the sources are built from trrandom samples, which repeat
-    # under .options seed. A flicker density is a bank of RC-filtered
-    # samples, one pole every half decade from two decades below the band to
-    # two decades above it.
+    # ngspice's trnoise draws a new sequence on every run whether the seed
+    # is set by .options seed, setseed or rndseed, so each source is a PWL
+    # current whose samples beibias draws from the fitted density with a
+    # fixed seed.
 }
 
+# The band starts 16 bins of the run above DC. The Hann window smears a
+# 1/f density over a few bins, which cost 5 % of its power with the band
+# starting at the fifth bin (100 Hz) and 2 % from the sixteenth.
 proc beibias::trnoise::band {} {
-    variable run_length
-    variable bins_below
-    variable band_high
-    return [list [expr {$bins_below / $run_length}] $band_high]
+    variable band
+    return $band
 }
 
 # SOURCE FIT
@@ -54,59 +52,59 @@ proc beibias::trnoise::fit {frequencies white flicker} {
     return [dict create white $level flicker $low alpha $alpha]
 }
 
-# Levels of the Lorentzian bank for K/f^alpha: each pole f_j carries
-# c*f_j^-alpha, and the sum over poles spaced by r tends to
-# c/ln(r) * pi/(2 sin(pi alpha/2)) / f^alpha.
-proc beibias::trnoise::poles {flicker alpha} {
-    variable poles_per_decade
-    lassign [band] low high
-    if {$alpha <= 0 || $alpha >= 2} {
-        error "a flicker exponent of $alpha is outside the bank's range 0 to 2"
-    }
-    set ratio [expr {pow(10.0, 1.0 / $poles_per_decade)}]
-    set scale [expr {$flicker * log($ratio) * 2.0 * sin(acos(-1.0) * $alpha / 2.0) / acos(-1.0)}]
-    set poles {}
-    set first [expr {int(floor($poles_per_decade * log10($low / 100.0)))}]
-    set last [expr {int(ceil($poles_per_decade * log10($high * 100.0)))}]
-    for {set index $first} {$index <= $last} {incr index} {
-        set pole [expr {pow($ratio, $index)}]
-        lappend poles $pole [expr {$scale * pow($pole, -$alpha)}]
-    }
-    return $poles
-}
-
-proc beibias::trnoise::bank_density {poles frequency} {
-    set sum 0.0
-    foreach {pole level} $poles {
-        set sum [expr {$sum + $level / (1.0 + pow($frequency / $pole, 2))}]
-    }
-    return $sum
+proc beibias::trnoise::density {fit frequency} {
+    return [expr {[dict get $fit white] + [dict get $fit flicker] / pow($frequency, [dict get $fit alpha])}]
 }
 
 # SOURCES
-# Lines of the bench that put the fitted densities across a group. A held
-# unit gaussian sample of step T has the one-sided density 2T at low
-# frequency, so a VCCS of sqrt(S/(2T)) gives the density S.
-proc beibias::trnoise::sources {name drain source fit} {
+# Gaussian samples of one seed, coloured in the frequency domain: a unit
+# sequence of step T has the one-sided density 2T, so each bin is scaled by
+# sqrt(S/(2T)). The DC bin is left empty. The sequence is periodic in the
+# FFT length, of which the run takes the first 'count' samples.
+proc beibias::trnoise::samples {fit seed count} {
     variable step
-    set lines {}
-    set white [dict get $fit white]
-    if {$white > 0} {
-        lappend lines "vwhite_$name white_$name 0 dc 0 trrandom(2 $step 0 1 0)" \
-            "gwhite_$name $drain $source white_$name 0 [format %.6g [expr {sqrt($white / (2.0 * $step))}]]"
+    if {![string is integer -strict $seed] || $seed < 1} {
+        error "a seed must be a positive integer, not '$seed'"
     }
-    if {[dict get $fit flicker] > 0} {
-        set index 0
-        foreach {pole level} [poles [dict get $fit flicker] [dict get $fit alpha]] {
-            incr index
-            set tag ${name}_$index
-            set capacitance [expr {1.0 / (2.0 * acos(-1.0) * 1e3 * $pole)}]
-            lappend lines "vflicker_$tag sample_$tag 0 dc 0 trrandom(2 $step 0 1 0)" \
-                "rflicker_$tag sample_$tag pole_$tag 1k" \
-                "cflicker_$tag pole_$tag 0 [format %.6g $capacitance]" \
-                "gflicker_$tag $drain $source pole_$tag 0 [format %.6g [expr {sqrt($level / (2.0 * $step))}]]"
-        }
+    set size 1
+    while {$size < $count} {
+        set size [expr {$size * 2}]
     }
+    expr {srand($seed)}
+    set pi [expr {acos(-1.0)}]
+    set real {}
+    for {set index 0} {$index < $size} {incr index} {
+        set uniform [expr {1.0 - rand()}]
+        lappend real [expr {sqrt(-2.0 * log($uniform)) * cos(2.0 * $pi * rand())}]
+    }
+    lassign [fft $real [lrepeat $size 0.0]] real imaginary
+
+    for {set bin 0} {$bin < $size} {incr bin} {
+        set frequency [expr {min($bin, $size - $bin) / ($size * $step)}]
+        set gain [expr {$bin == 0 ? 0.0 : sqrt([density $fit $frequency] / (2.0 * $step))}]
+        lset real $bin [expr {$gain * [lindex $real $bin]}]
+        lset imaginary $bin [expr {-$gain * [lindex $imaginary $bin]}]
+    }
+
+    # Inverse by the conjugate
+    lassign [fft $real $imaginary] real imaginary
+    return [lmap value [lrange $real 0 [expr {$count - 1}]] {expr {$value / $size}}]
+}
+
+# A PWL current source from drain to source of a group, one corner a step.
+proc beibias::trnoise::source {name drain source values} {
+    variable step
+    set corners {}
+    set index 0
+    foreach value $values {
+        lappend corners [format "%.8g %.6g" [expr {$index * $step}] $value]
+        incr index
+    }
+    set lines [list "inoise_$name $drain $source pwl("]
+    for {set first 0} {$first < [llength $corners]} {incr first 8} {
+        lappend lines "+ [join [lrange $corners $first [expr {$first + 7}]] { }]"
+    }
+    lappend lines "+ )"
     return $lines
 }
 
@@ -262,14 +260,16 @@ proc beibias::trnoise::in_band {frequencies densities low high} {
 
 # The largest items, {power ...} each, until their sum reaches the target.
 proc beibias::trnoise::choose {items target} {
+    foreach item $items {
+        if {![beibias::finite [lindex $item 0]] || [lindex $item 0] < 0} {
+            error "an output power of '[lindex $item 0]' is no number of at least 0"
+        }
+    }
     set chosen {}
     set sum 0.0
     foreach item [lsort -real -decreasing -index 0 $items] {
         if {$sum >= $target} {
             break
-        }
-        if {![beibias::finite [lindex $item 0]] || [lindex $item 0] < 0} {
-            error "an output power of '[lindex $item 0]' is no number of at least 0"
         }
         lappend chosen $item
         set sum [expr {$sum + [lindex $item 0]}]
@@ -316,7 +316,6 @@ proc beibias::trnoise::check {sizing_path limits folder {workers 0}} {
     set taken {}
     set covered 0.0
     set carried_sum 0.0
-    set lines {}
     foreach item [choose $ranked [expr {$share * $total}]] {
         lassign $item power carried group
         set name [dict get $group name]
@@ -331,10 +330,8 @@ proc beibias::trnoise::check {sizing_path limits folder {workers 0}} {
         }
         set fit [fit $frequencies [lmap c $white g $squares {expr {$c / $g}}] \
             [lmap c $flicker g $squares {expr {$c / $g}}]]
-        set drain [beibias::blocknoise::node [dict get $group drain]]
-        set source [beibias::blocknoise::node [dict get $group source]]
-        lappend lines {*}[sources $name $drain $source $fit]
-        lappend taken [list $name $power $fit]
+        lappend taken [list $name $power $fit [beibias::blocknoise::node [dict get $group drain]] \
+            [beibias::blocknoise::node [dict get $group source]]]
         set covered [expr {$covered + $power}]
         set carried_sum [expr {$carried_sum + $carried}]
     }
@@ -343,12 +340,20 @@ proc beibias::trnoise::check {sizing_path limits folder {workers 0}} {
     set jobs {}
     set netlist [file join $folder ac bias100n.spice]
     set vdd [dict get $corner vdd]
+    set count [expr {int(round($run_length / $step)) + 1}]
     foreach seed $seeds {
+        set lines {}
+        set index 0
+        foreach item $taken {
+            lassign $item name power fit drain source
+            incr index
+            lappend lines {*}[source $name $drain $source [samples $fit [expr {1000 * $seed + $index}] $count]]
+        }
         set control [list "tran $step $run_length 0 $step" "linearize i(vout$beibias::blocknoise::output)" \
             "wrdata samples.txt i(vout$beibias::blocknoise::output)" "echo samples = 1"]
         set deck [beibias::block::deck "transient noise, seed $seed" $netlist $corner \
             $beibias::blocknoise::temp $vdd $beibias::blocknoise::vout $control {} \
-            [concat [list ".options seed=$seed"] $lines]]
+            $lines]
         lappend jobs [dict create deck [beibias::block::write_deck [file join $folder tran_$seed.sp] $deck] \
             folder [file join $folder tran_$seed] expected samples \
             steps 10]
@@ -363,7 +368,7 @@ proc beibias::trnoise::check {sizing_path limits folder {workers 0}} {
 
     set noise [expr {sqrt($total)}]
     set ratio [expr {$transient / $noise}]
-    return [dict create low $low high $high taken $taken covered [expr {$covered / $total}] \
+    return [dict create low $low high $high taken [lmap item $taken {lrange $item 0 2}] covered [expr {$covered / $total}] \
         carried [expr {$carried_sum / $total}] \
         powers $powers transient $transient noise $noise ratio $ratio agrees [agrees $ratio]]
 }

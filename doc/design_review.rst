@@ -56,7 +56,11 @@ describes, and both were entered because they held for the plan.
        negative VGS (−1.5 mV at tt, −41.6 mV at ff). ``make check-noise``
        predicts stacks of 3 and 5 fingers of both devices at gm/ID 5 and 8,
        and a PMOS stack of 4 at 100 nA, against direct .noise runs of the
-       stacks (doc/noise_check.md).
+       stacks (doc/noise_check.md). The unit tables now hold stacks of 1, 2,
+       3, 4, 5, 8, 12 and 16 fingers at 0.1 to 1.32 V, and the block noise
+       check predicts the block's own stacks of 2 to 12 fingers within 1.3 of
+       ngspice's breakdown of its output noise. The CTAT sink of 30 fingers
+       is beyond the tables and is a listed miss.
    * - R4
      - A bare mirror finger or dummy has no tap of its own, so it breaks the
        latch-up rules LU.a and LU.b and leaves an NWell that LVS cannot label.
@@ -142,7 +146,10 @@ describes, and both were entered because they held for the plan.
        the hand product of the calculator's terms with the table's values,
        and a doubled flicker term or W/L in place of W·L moves the hand value
        out of that band. The device noise check fails beyond a factor of 1.3.
-       The cases for the block's predicted figures come with the sizing
+       The block noise check fails when the predicted noise of the whole
+       chain at output 1 is outside a factor of 1.3 of the simulated, and the
+       planted fault chain_double (a doubled chain prediction) must fail it.
+       The cases for the block's other predicted figures come with the sizing
        report, not built yet.
    * - R11
      - The exact constants give 4.0578 nV/√Hz for 1 kΩ at 25 °C, which rounds

@@ -133,103 +133,4 @@ test misses-no-pending {a missing pending list fails} -body {
     beibias::blocknoise::listed_misses build/tests/nosuch/pending
 } -returnCodes error -match glob -result {no pending list at *}
 
-# TRANSIENT NOISE SOURCES
-test fit-power-law {white level and flicker law of a known density} -body {
-    set frequencies {}
-    for {set index 0} {$index <= 80} {incr index} {
-        lappend frequencies [expr {pow(10.0, $index / 20.0)}]
-    }
-    set fit [beibias::trnoise::fit $frequencies [lrepeat 81 3e-26] \
-        [lmap f $frequencies {expr {2e-23 / pow($f, 0.9)}}]]
-    list [near [dict get $fit white] 3e-26 1e-6] [near [dict get $fit flicker] 2e-23 1e-9] \
-        [format %.4f [dict get $fit alpha]]
-} -result {1 1 0.9000}
-
-test fit-no-kilohertz {a grid without 1 kHz fails} -body {
-    beibias::trnoise::fit {1 10 100} {1 1 1} {1 1 1}
-} -returnCodes error -result {a source fit needs points at 1 Hz and 1 kHz}
-
-test bank-law {the pole bank follows K/f^alpha within 2 % over the band} -body {
-    set worst 0.0
-    foreach alpha {0.8 1.0 1.2} {
-        set poles [beibias::trnoise::poles 1e-23 $alpha]
-        foreach f {100 178 316 562 1000 1778 3162 5623 10000} {
-            set ratio [expr {[beibias::trnoise::bank_density $poles $f] * pow($f, $alpha) / 1e-23}]
-            set worst [expr {max($worst, abs($ratio - 1.0))}]
-        }
-    }
-    expr {$worst < 0.02}
-} -result 1
-
-test bank-exponent {an exponent outside 0 to 2 fails} -body {
-    beibias::trnoise::poles 1e-23 2.0
-} -returnCodes error -result {a flicker exponent of 2.0 is outside the bank's range 0 to 2}
-
-test sources-gain {a white density S gives a VCCS of sqrt(S/2T)} -body {
-    set lines [beibias::trnoise::sources line_diode xdut.pb vdd {white 2e-25 flicker 0 alpha 1.0}]
-    list [llength $lines] [lindex $lines 1]
-} -result {2 {gwhite_line_diode xdut.pb vdd white_line_diode 0 1e-10}}
-
-test fft-sine {a sine on a bin keeps its power, a trend is taken out} -body {
-    set samples {}
-    for {set index 0} {$index < 5000} {incr index} {
-        lappend samples [expr {2.0 * sin(2 * acos(-1) * 1000.0 * $index * 1e-5) + 1e-3 * $index}]
-    }
-    list [format %.6f [beibias::trnoise::band_power $samples 1e-5 100 1e4]] \
-        [expr {[beibias::trnoise::band_power $samples 1e-5 2000 1e4] < 1e-6}]
-} -result {2.000000 1}
-
-test fft-size {an FFT of other than a power of two fails} -body {
-    beibias::trnoise::fft {1 2 3} {0 0 0}
-} -returnCodes error -result {an FFT needs a power of two of points, not 3}
-
-test samples-read {evenly spaced samples read} -body {
-    set folder [scratch trnoise]
-    set path [file join $folder samples.txt]
-    set channel [open $path w]
-    puts $channel " 0.0 1e-7\n 1e-5 1.1e-7\n 2e-5 0.9e-7"
-    close $channel
-    beibias::trnoise::read_samples $path 1e-5
-} -result {1e-7 1.1e-7 0.9e-7}
-
-test samples-uneven {samples that are not evenly spaced fail} -body {
-    set folder [scratch trnoise]
-    set path [file join $folder samples.txt]
-    set channel [open $path w]
-    puts $channel " 0.0 1e-7\n 1e-5 1.1e-7\n 3e-5 0.9e-7"
-    close $channel
-    beibias::trnoise::read_samples $path 1e-5
-} -returnCodes error -match glob -result {samples in * are not 1e-5 s apart at 3e-5 s}
-
-test samples-garbled {a garbled line fails} -body {
-    set folder [scratch trnoise]
-    set path [file join $folder samples.txt]
-    set channel [open $path w]
-    puts $channel " 0.0 1e-7\n 1e-5 nan"
-    close $channel
-    beibias::trnoise::read_samples $path 1e-5
-} -returnCodes error -match glob -result {unparsed line in *}
-
-test samples-missing {missing samples fail} -body {
-    beibias::trnoise::read_samples build/tests/nosuch/samples.txt 1e-5
-} -returnCodes error -match glob -result {samples * are missing}
-
-test choose-order {the largest groups first, given in both orders} -body {
-    set items {{1.0 a} {5.0 b} {3.0 c}}
-    list [lmap item [beibias::trnoise::choose $items 7.5] {lindex $item 1}] \
-        [lmap item [beibias::trnoise::choose [lreverse $items] 7.5] {lindex $item 1}]
-} -result {{b c} {b c}}
-
-test choose-short {groups that cannot reach the share fail} -body {
-    beibias::trnoise::choose {{1.0 a} {2.0 b}} 4.0
-} -returnCodes error -result {the groups carry 3 of the 4 asked for}
-
-test agrees-edges {just inside and just past 20 %, either way} -body {
-    lmap ratio {0.79 0.81 1.19 1.21} {beibias::trnoise::agrees $ratio}
-} -result {0 1 1 0}
-
-test agrees-garbled {a ratio that is no number fails} -body {
-    beibias::trnoise::agrees x
-} -returnCodes error -result {ratio 'x' is not a positive number}
-
 cleanupTests

@@ -282,12 +282,16 @@ test flicker-area {flicker per unit gate area at L 0.5 and 4 um lies within 2x} 
 
 test bound-stack {a stack count just past either end of the unit table stops} -body {
     set messages {}
-    foreach count {0.99 5.01} {
+    foreach count {0.99 16.02} {
         catch {beibias::tables::lookup unit sg13_lv_pmos tt 27 0.6 $count 1e-7} message
         lappend messages $message
     }
     set messages
-} -result {{lookup outside the table in sg13_lv_pmos tt 27 C: stack 0.99 is below the least stack 1} {lookup outside the table in sg13_lv_pmos tt 27 C: stack 5.01 is above the greatest stack 5}}
+} -result {{lookup outside the table in sg13_lv_pmos tt 27 C: stack 0.99 is below the least stack 1} {lookup outside the table in sg13_lv_pmos tt 27 C: stack 16.02 is above the greatest stack 16}}
+
+test bound-long-stack-low-drain {a long stack below 10 mV a finger has no block} -body {
+    beibias::tables::lookup unit sg13_lv_nmos tt 27 0.15 10 1e-8
+} -returnCodes error -result {table for sg13_lv_nmos tt 27 C has no block at stack 12, vds 0.1}
 
 # COMMAND
 test command-lookup {the lookup command prints every column but ID/W} -body {

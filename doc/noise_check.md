@@ -123,6 +123,80 @@ tests/faults/flicker_wl.patch writes W/L in the predictor's gate area where W·L
 
 Every case whose W·L and W/L differ by a factor of more than 2 leaves the factor at 1 Hz, where flicker noise dominates. The two cases at L 1.2 µm stay inside, since the swap changes their flicker power by only 1.44. At 10 kHz the thermal term dilutes the error, so for nmos_tt_hot_long (L 1.5 µm) only the 1 Hz and band ratios are outside.
 
+## The block
+
+`make check-noise` also runs `beibias block-noise`, which holds the prediction against ngspice's own breakdown of the block's output noise. The block's netlist runs at tt, 27 °C and 1.2 V with output 1 at 0.4 V, its current sensed by a CCVS on the 0 V source that holds it. After op, `noise v(sense) vdd dec 20 1 10k 1` writes the contribution of every noise source of every device to the output at every point (a points-per-summary argument of 1). A group is a transistor or resistor of the sizing, a series stack counting as one device and its parallel branches adding in power. Of the eight outputs only output 1 is a group, and the other seven and the capacitors are left out (1.03 % of the output power).
+
+For each group a second run injects a unit ac current across the whole group, from its top drain to its bottom source, and reads the current at output 1. The group's contributions divided by that squared gain are its drain-current density as ngspice has it. For a transistor only the channel sources count (flicker, idid and ididedge of the PSP model), because the tables hold the drain current noise of the channel. A resistor takes all of its sources.
+
+The prediction of a transistor group is the table prediction at the group's ID and VDS from the noise run's op, a stack as its finger count in the unit tables. A resistor is predicted by the calculator's thermal noise 4kT/R at 27 °C, with R from the segment values at tt (65.08 kΩ for rhigh and 50.92 kΩ for rppd, from benches/probes/leaf_units.sp). The judgement per group is that of the device cases, three ratios within a factor of 1.3. The chain prediction is the sum of the predicted densities through the simulated squared gains, integrated from 1 Hz to 10 kHz, against ngspice's onoise_total. It must lie within a factor of 1.3 as well.
+
+| Device | ID (A) | VDS (V) | gm/ID (1/V) | 1 Hz | 10 kHz | 1 Hz to 10 kHz | |
+|---|---|---|---|---|---|---|---|
+| core_pmos_diode | 1.984e-08 | 0.371 | 20.4 | 1.000 | 1.140 | 1.071 | within |
+| core_pmos_copy | 2.002e-08 | 1.029 | 20.5 | 1.000 | 1.140 | 1.070 | within |
+| core_nmos_diode | 4.434e-08 | 0.171 | 28.2 | 0.999 | 1.148 | 1.049 | within |
+| core_nmos_wide | 4.961e-09 | 0.351 | 31.4 | 1.011 | 1.194 | 1.153 | within |
+| core_cascode | 4.962e-09 | 0.411 | 31.4 | 1.021 | 1.195 | 1.157 | within |
+| core_resistor | - | 0.067 | - | 0.708 | 1.000 | 0.999 | outside |
+| ctat_stack | 7.378e-08 | 0.565 | 14.5 | 1.001 | 1.006 | 1.004 | within |
+| ctat_follower | 6.852e-08 | 0.486 | 24.3 | 0.995 | 1.050 | 1.019 | within |
+| ctat_resistor | - | 0.313 | - | 0.963 | 0.999 | 1.000 | within |
+| ctat_pmos_diode | 3.424e-08 | 0.400 | 17.4 | 1.001 | 1.124 | 1.053 | within |
+| ctat_pmos_copy | 3.439e-08 | 0.635 | 17.4 | 1.001 | 1.124 | 1.053 | within |
+| ctat_core_copy | 4.995e-09 | 0.635 | 20.5 | 1.000 | 1.009 | 1.013 | within |
+| core_ctat_copy | 4.309e-09 | 1.029 | 17.4 | 0.998 | 1.016 | 1.010 | within |
+| startup_sense | 4.543e-11 | 0.001 | - | - | - | - | no prediction: lookup outside the table in sg13_lv_pmos tt 27 C: vds 0.00060945 is below the least vds 0.1 |
+| startup_sink | 7.253e-17 | 0.781 | - | - | - | - | no prediction: lookup outside the table in sg13_lv_nmos tt 27 C, stack 1, vds 0.6: ID/W 3.62626e-17 A/um is below the least 5.9208e-13 A/um |
+| startup_pull | 1.597e-19 | 0.658 | - | - | - | - | no prediction: lookup outside the table in sg13_lv_pmos tt 27 C, stack 1, vds 0.6: ID/W 1.59707e-19 A/um is below the least 5.94099e-13 A/um |
+| startup_push | 1.404e-13 | 0.635 | - | - | - | - | no prediction: lookup outside the table in sg13_lv_pmos tt 27 C, stack 2, vds 0.6: ID/W 1.40351e-13 A/um is below the least 1.8406e-12 A/um |
+| sink_ptat | 1.114e-08 | 0.573 | 28.5 | 1.001 | 1.016 | 1.014 | within |
+| sink_ctat | 2.915e-08 | 0.573 | - | - | - | - | no prediction: lookup outside the table in sg13_lv_nmos tt 27 C: stack 30 is above the greatest stack 16 |
+| line_diode | 3.868e-08 | 0.627 | 6.65 | 1.011 | 1.005 | 1.006 | within |
+| filter_resistor | - | 0.004 | - | 1.000 | 1.000 | 1.000 | within |
+| output1 | 9.394e-08 | 0.800 | 6.72 | 0.999 | 1.024 | 1.013 | within |
+
+The figures are from `tclsh beibias/beibias block-noise --workers 6` on the tables of this change's sweep grid (33.8 s). Output 1 carries 93.94 nA with 52.36 pA rms from 1 Hz to 10 kHz (0.0557 %), and the chain predicts 51.01 pA, a ratio of 0.974. All devices that have a prediction lie within 1.0 to 1.2 except R1 (core_resistor), whose 1 Hz ratio is 0.708. The kit's rhigh model gives its body a 1/f source, and the calculator has thermal noise only. Six groups miss and are listed under misses: in signoff/pending.
+
+- core_resistor, for the 1/f noise above.
+- startup_sense, a switch in triode at 0.6 mV, below the tables' least drain voltage of 0.1 V.
+- startup_sink, startup_pull and startup_push, off by design, at 73 aA, 0.16 aA and 0.14 pA, below every table row.
+- sink_ctat, a stack of 30 fingers, above the unit tables' 16.
+
+The chain leaves out the groups without a prediction, which carry 3.99 % of the simulated output power.
+
+tests/faults/chain_double.patch doubles the chain prediction, and signoff's faults check runs `make check-noise` on a copy with it applied, which must fail with "chain prediction is outside".
+
+## Transient check
+
+`make check-trnoise`, outside CI, runs the block in a transient with noise sources in place of its largest groups and holds the output's rms current against the .noise run over the same band. The noise run and the gain runs are those of the block check. The groups are taken in falling order of their output power in the band until they carry 95 % of it, and for each a current source from its top drain to its bottom source gets the density of its channel sources (all sources for a resistor) fitted as a white level plus K/f^α through the points at 1 Hz and 1 kHz.
+
+ngspice's trnoise source draws a new sequence on every run whether the seed is set by `.options seed`, `setseed` or `rndseed`, which we tried in short decks of one source on a resistor. Each source is therefore a PWL current with one corner every 10 µs, whose samples beibias draws with a fixed seed, colours in the frequency domain by the square root of the fitted density and returns by an inverse FFT. An earlier form with trrandom samples and RC banks for the flicker part took 21 time points for each 10 µs sample and 64 s for the first 2 ms of a run, and was dropped.
+
+- Run length and step: 50 ms at 10 µs, written by `linearize` and `wrdata` at the same step. The step puts the Nyquist frequency at 50 kHz, five times the top of the band.
+- Band: 316 Hz to 10 kHz. The spectrum of the output is taken with a Hann window after a straight line is removed, and its resolution is 20 Hz. On sequences of a pure 1/f density drawn by the same generator, the window lost 5 % of the power with the band starting at 100 Hz (the fifth bin) and 2 % from 316 Hz, against the periodogram of the whole periodic sequence (16 seeds).
+- Seeds: two runs, with the sources of run k drawn from seeds 1000·k + 1 onwards, and their mean power is compared.
+- Left out: the groups beyond the 95 % and the gate and other non-channel sources of the chosen groups, which the report gives as the share that the sources carry. Between its corners the PWL is a straight line, which lowers the density that reaches a filtering node by up to 6 % at 10 kHz (sinc⁴ of 0.1), and nothing makes up for it. The sources are linear in a circuit that is linear at these levels, so the check tests the gains, the fit of the densities and the band integral, not the noise models.
+
+From `tclsh beibias/beibias check-trnoise --workers 2` on the same tables (217.6 s):
+
+| Group | Output power in the band (A²) | White (A²/Hz) | Flicker at 1 Hz (A²/Hz) | α |
+|---|---|---|---|---|
+| ctat_pmos_diode | 2.81e-22 | 2e-26 | 4.25e-23 | 1.000 |
+| ctat_pmos_copy | 2.57e-22 | 2.01e-26 | 4.28e-23 | 1.000 |
+| output1 | 1.82e-22 | 1.44e-26 | 9.95e-24 | 1.000 |
+| line_diode | 1.24e-22 | 6.07e-27 | 6.8e-25 | 1.000 |
+| filter_resistor | 1.11e-22 | 3.31e-27 | 0 | 1.000 |
+| core_pmos_diode | 1.04e-22 | 1.3e-26 | 1.91e-23 | 1.000 |
+| sink_ctat | 9.4e-23 | 4.92e-27 | 1.5e-25 | 1.000 |
+| core_nmos_diode | 8.49e-23 | 9.16e-27 | 3.24e-23 | 1.000 |
+| core_pmos_copy | 7.57e-23 | 1.31e-26 | 1.92e-23 | 1.000 |
+| ctat_stack | 6.63e-23 | 1.21e-26 | 2.31e-24 | 1.000 |
+| sink_ptat | 6.57e-23 | 3.05e-27 | 5.35e-25 | 1.000 |
+| ctat_resistor | 1.95e-23 | 3.62e-27 | 0 | 1.000 |
+
+The twelve groups carry 95.6 % of the .noise power in the band, and 88.2 % in the sources that the check puts in. The two runs gave 36.98 and 34.06 pA rms, a mean power of 35.55 pA rms against 39.15 pA from .noise, a ratio of 0.908. Sources that gave exactly their 88.2 % would make it √0.882 = 0.939.
+
 ## Calculator
 
 beibias/noise.tcl holds the equations of the Noise Tutorial with k = 1.380649e-23 J/K and T = 298.15 K at 25 °C. tests/noise.test holds its worked values.
