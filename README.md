@@ -58,4 +58,4 @@ signoff is the sign-off of the project. It runs the kit's DRC and LVS decks, ext
 
 .ci/run checks that every tool is on the machine, installs make, git, tcl, tcllib and KLayout with apt and KLayout's Python module with pip where they are missing, builds every layout from source (`make clean`, `make`), runs `make test`, which also builds the device tables, and prints signoff/pending. It stops with a message where ngspice, Magic, netgen or signoff is missing. Debian has no Magic package, and its ngspice (44.2) and netgen (1.5.133) are older than the builds on this machine, while the kit's Magic files ask for Magic 8.3.613 or newer.
 
-A clean clone of commit 05b2b80 in a sibling folder, run as `HOME=$(mktemp -d) CI=true bash .ci/run` on this 8-core machine, took 247 s in all. The sweeps and tables took 80.0 s of it, the noise check 1.8 s, the block check 66.7 s, signoff's spec runs on the block's schematic 55 s, its DRC of the five tiles 9 s and its planted flicker fault 20 s.
+A clean clone of commit 5b7f845 in a sibling folder, run as `HOME=$(mktemp -d) CI=true bash .ci/run` on this 8-core machine, took 975 s in all. The sweeps and tables took 370.7 s of it (2340 decks), the device noise check 3.2 s, the block noise check 31.0 s, the block check 90.8 s, signoff's spec runs on the block's schematic 164 s, its DRC of the five tiles 15 s and its two planted faults 270 s.

@@ -107,6 +107,10 @@ The calculated PTAT current is ln 8 / (gm/ID · R1), with gm/ID 28.5 per volt fr
 
 The phase margin from the ringing assumes a pole pair, from whose overshoot it takes the damping and then the margin. A factor of 2 in the margin or a swapped sign would put the two far apart.
 
+### Noise
+
+The noise bench runs .noise from 1 Hz to 10 kHz at 20 points a decade at tt, 27 °C, 1.2 V, with every output held at 0.4 V and its current sensed by a CCVS on the 0 V source that holds it. It prints inoise_pct, the rms output noise over the band relative to the DC current, for each output. In the clean-clone CI of commit 5b7f845 output 1 gave 0.0557385 % and outputs 2 to 8 gave 0.0557389 %, against 0.2 % of the noise row and 0.1 % of the budget. Output 1 carries 52.36 pA rms at 93.94 nA (`beibias block-noise`, doc/noise_check.md). The largest contributions over 316 Hz to 10 kHz come from the CTAT mirror (ctat_pmos_diode and ctat_pmos_copy), then from the output stack itself, the bias-line diode and R_f.
+
 ### Temperature drift
 
 The tempco bench sweeps the temperature at tt in steps of 1 K, from 27 °C up to 125 °C and from 27 °C down to −40 °C, so that every point is a Newton solution from its neighbour. Both sweeps must start and end on the dc bench's operating point at the same temperature within 0.1 %, or the bench prints no figure. The drift of output 1 is its greatest less its least current over both sweeps, over the current at 27 °C times 165 K.
@@ -119,7 +123,7 @@ The tempco bench sweeps the temperature at tt in steps of 1 K, from 27 °C up to
 | drift, swept | 744.0 ppm/K |
 | drift by hand from the three currents | 744.2 ppm/K |
 
-The swept figure is from `signoff sim signoff/bias100n.toml tempco --schematic --corner tt` (10.8 s), and the three currents from `beibias drift`, which runs the dc bench's supply ramp at each temperature. The two values agree within 0.02 %, so the least and greatest currents of the sweep lie at −40 and 125 °C. The drift is a stretch row without a limit. `make test` runs `beibias drift` on the report of signoff's run and fails when the two values differ by more than 0.5 %.
+The swept figure is from `signoff sim signoff/bias100n.toml tempco --schematic --corner tt` (10.8 s) and again 744.014 ppm/K in the clean-clone CI of commit 5b7f845, and the three currents from `beibias drift`, which runs the dc bench's supply ramp at each temperature. The two values agree within 0.02 %, so the least and greatest currents of the sweep lie at −40 and 125 °C. The drift is a stretch row without a limit. `make test` runs `beibias drift` on the report of signoff's run and fails when the two values differ by more than 0.5 %.
 
 ## Monte Carlo
 
@@ -128,7 +132,7 @@ benches/mc.sp holds the eight outputs at 0.4 V, takes op, and prints pair_mismat
 | Figure | Samples (seeds) | σ of pair_mismatch_pct | Run |
 |---|---|---|---|
 | kit's formula | | 0.459 % | `beibias mismatch`, from the sizing and the unit tables |
-| mismatch/schematic | 40 (1 to 40) | 0.403 % | `signoff run signoff/bias100n.toml --only spec`, on the branch of this change outside CI |
+| mismatch/schematic | 40 (1 to 40) | 0.403 % | `signoff run signoff/bias100n.toml` in the clean-clone CI of commit 5b7f845 |
 | `make characterise` | 300 (1 to 300) | 0.451 % | `signoff sim signoff/bias100n.toml mc --schematic --samples 300 -j 2` |
 
 The 300 samples stay within the 0.7 % of the budget (design review, finding R8), and `make characterise` fails above it. Their mean current ranged from 88.7 to 100.8 nA, and the mean of pair_mismatch_pct was 0.018 %. Taken 40 consecutive seeds at a time, the σ ranged from 0.403 to 0.542 %.
