@@ -16,7 +16,7 @@ namespace eval beibias::drift {
     variable tolerance 0.005
 }
 
-# HAND VALUE
+# BOX VALUE OF THREE POINTS
 # Box-method drift in ppm/K from output currents at -40, 27 and 125 C
 # (a dict of temperature and current, any unit).
 proc beibias::drift::box {currents} {

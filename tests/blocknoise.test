@@ -25,20 +25,20 @@ test groups-stack-nets {a stack reaches from its top drain to its bottom source}
 
 # RAW FILE
 test raw-read {names and columns of a small run} -body {
-    set raw [beibias::blocknoise::read_raw $cases/small.raw]
+    set raw [beibias::blocknoise::read_raw $cases/small.txt]
     list [dict get $raw frequencies] [llength [dict get $raw names]] [lindex [dict get $raw columns] 3]
 } -result {{1.0e+00 1.0e+01 1.0e+02} 4 {2.0e-12 2.0e-12 2.0e-12}}
 
 test raw-garbled {a garbled value fails} -body {
-    beibias::blocknoise::read_raw $cases/garbled.raw
+    beibias::blocknoise::read_raw $cases/garbled.txt
 } -returnCodes error -match glob -result {*unparsed value 'garbled'}
 
 test raw-short {a file that ends early fails} -body {
-    beibias::blocknoise::read_raw $cases/short.raw
+    beibias::blocknoise::read_raw $cases/short.txt
 } -returnCodes error -match glob -result {*17 values where 18 belong}
 
 test raw-missing {a missing file fails} -body {
-    beibias::blocknoise::read_raw $cases/nosuch.raw
+    beibias::blocknoise::read_raw $cases/nosuch.txt
 } -returnCodes error -match glob -result {raw file * is missing}
 
 test source-names {transistor, resistor and capacitor sources} -body {
@@ -50,7 +50,7 @@ test source-names {transistor, resistor and capacitor sources} -body {
 } -result {{sink_ctat_12 idid} {filter_resistor_3 {body thermal noise}} {filter_capacitor_1 thermal} {output1_1 {}} {}}
 
 test contributions-split {channel, flicker and all sources of each group} -body {
-    set raw [beibias::blocknoise::read_raw $cases/small.raw]
+    set raw [beibias::blocknoise::read_raw $cases/small.txt]
     set groups [list [dict create name line_diode kind pmos tags {line_diode_1}] \
         [dict create name filter_resistor kind rhigh tags {filter_resistor_1}]]
     lassign [beibias::blocknoise::contributions $raw $groups] result others

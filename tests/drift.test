@@ -10,7 +10,7 @@ proc hand {currents} {
     return [format %.2f [dict get [beibias::drift::box $currents] drift]]
 }
 
-# HAND VALUE
+# BOX VALUE OF THREE POINTS
 test drift-box {largest less least over the current at 27 C times 165 K} -body {
     set box [beibias::drift::box $currents]
     list [dict get $box least] [dict get $box most] [dict get $box reference] [hand $currents]
@@ -38,7 +38,7 @@ test drift-box-negative {a negative current fails} -body {
 } -returnCodes error -result {drift: '-92.1353' at -40 C is not a positive current}
 
 # TOLERANCE
-test drift-agrees {the hand value of the dc bench's currents holds} -body {
+test drift-agrees {the box value of the dc bench's currents holds} -body {
     beibias::drift::agrees [dict get [beibias::drift::box $currents] drift] $swept
 } -result 1
 

@@ -121,7 +121,7 @@ The tempco bench sweeps the temperature at tt in steps of 1 K, from 27 °C up to
 | 27 °C | 93.94 |
 | 125 °C | 103.67 |
 | drift, swept | 744.0 ppm/K |
-| drift by hand from the three currents | 744.2 ppm/K |
+| drift from the three currents | 744.2 ppm/K |
 
 The swept figure is from `signoff sim signoff/bias100n.toml tempco --schematic --corner tt` (10.8 s) and again 744.014 ppm/K in the clean-clone CI of commit 5b7f845, and the three currents from `beibias drift`, which runs the dc bench's supply ramp at each temperature. The two values agree within 0.02 %, so the least and greatest currents of the sweep lie at −40 and 125 °C. The drift is a stretch row without a limit. `make test` runs `beibias drift` on the report of signoff's run and fails when the two values differ by more than 0.5 %.
 
