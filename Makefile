@@ -2,9 +2,11 @@ BEIBIAS := tclsh beibias/beibias
 CONFIG := signoff/bias100n.toml
 PROBES := $(basename $(notdir $(wildcard benches/probes/*.sp)))
 
-.PHONY: all leaf tiles netlist tables check-noise check-trnoise check-block test probes characterise clean
+TABLES := build/tables/unit/sg13_lv_pmos_tt_27.table
 
-all: tiles netlist
+.PHONY: all leaf tiles size netlist tables check-noise check-trnoise check-block test probes characterise clean
+
+all: size tiles netlist
 
 leaf:
 	$(BEIBIAS) leaf
@@ -12,13 +14,20 @@ leaf:
 tiles: leaf
 	$(BEIBIAS) tiles
 
-# Block netlist from its sizing; cells/bias100n.spice is the committed copy.
-netlist:
-	$(BEIBIAS) netlist design/bias100n.sizing build/cells/bias100n.spice
-
-# Sweeps and per-corner tables under build/tables, on every core.
-tables:
+# Sweeps and per-corner tables under build/tables, on every core, when missing.
+$(TABLES):
 	$(BEIBIAS) tables
+
+tables: $(TABLES)
+
+# Sizing from the design input and the tables; design/bias100n.sizing,
+# .report and .predicted are the committed copies.
+size: $(TABLES)
+	$(BEIBIAS) size design/bias100n.tcl build/size/bias100n.sizing build/size/bias100n.report
+
+# Block netlist from the sizing; cells/bias100n.spice is the committed copy.
+netlist: size
+	$(BEIBIAS) netlist build/size/bias100n.sizing build/cells/bias100n.spice
 
 # Predicted device noise against direct .noise runs and the block's own, from the built tables.
 check-noise:
@@ -33,7 +42,7 @@ check-trnoise:
 check-block:
 	$(BEIBIAS) check-block design/bias100n.sizing
 
-test: all tables
+test: all
 	tclsh tests/all.tcl
 	$(BEIBIAS) check-noise tests/cases/noise_devices
 	$(BEIBIAS) block-noise design/bias100n.sizing
@@ -42,6 +51,7 @@ test: all tables
 	$(BEIBIAS) spread build/signoff/bias100n/report.json iout/schematic
 	$(BEIBIAS) mismatch build/signoff/bias100n/report.json mismatch/schematic
 	$(BEIBIAS) drift build/signoff/bias100n/report.json
+	$(BEIBIAS) compare build/signoff/bias100n/spec/values.csv build/size/bias100n.predicted
 
 # Short runs behind figures in the notes, outside CI.
 probes:

@@ -2,11 +2,15 @@ namespace eval beibias::sweep {
     variable devices {sg13_lv_nmos sg13_lv_pmos}
     variable corners {tt ss ff sf fs}
     variable temperatures {-40 27 125}
-    variable drains {0.1 0.2 0.6 1.0 1.32}
+    variable drains {0.1 0.2 0.3 0.4 0.6 1.0 1.32}
     variable lengths {0.13 0.25 0.5 1 2 4 8 10}
     variable width 1.0
-    variable stacks {1 2 3 4 5 8 12 16}
-    variable least_finger_drain 0.01    ;# V, drain voltage over stack count
+    # Stacks of 24 and 32 PMOS fingers at 0.1 and 0.2 V have no row whose
+    # noise the fit follows, and the block has no PMOS stack that long.
+    variable stacks {
+        sg13_lv_nmos {1 2 3 4 5 8 12 16 24 32}
+        sg13_lv_pmos {1 2 3 4 5 8 12 16}
+    }
     variable gate_low -0.3
     variable gate_high 1.2
     variable gate_step 0.01
@@ -62,21 +66,14 @@ proc beibias::sweep::points {{kinds {general unit}}} {
     variable drains
     variable lengths
     variable stacks
-    variable least_finger_drain
     set points {}
     foreach kind $kinds {
-        set values [expr {$kind eq "general" ? $lengths : $stacks}]
         foreach device $devices {
+            set values [expr {$kind eq "general" ? $lengths : [dict get $stacks $device]}]
             foreach corner $corners {
                 foreach temperature $temperatures {
                     foreach vds $drains {
                         foreach value $values {
-                            # A stack with under 10 mV a finger has no
-                            # saturated row, so its unit table has no block
-                            # there and a lookup at that point is refused.
-                            if {$kind eq "unit" && $vds / $value < $least_finger_drain * (1 - 1e-9)} {
-                                continue
-                            }
                             lappend points [dict merge \
                                 [dict create kind $kind device $device corner $corner \
                                     temp $temperature vds $vds] \

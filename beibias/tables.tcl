@@ -145,7 +145,15 @@ proc beibias::tables::block {header rows} {
     set kept {}
     set last Inf
     set peak 0.0
-    foreach row [lsort -real -decreasing -index 0 $rows] {
+    set rows [lsort -real -decreasing -index 0 $rows]
+
+    # A long stack deep in triode at high temperature loses current to
+    # mobility reduction at the top of VGS, where gm is negative. Those rows
+    # lie above the current's peak and are left out, not read as the end.
+    while {[llength $rows] > 0 && [lindex $rows 0 2] <= 0} {
+        set rows [lrange $rows 1 end]
+    }
+    foreach row $rows {
         lassign $row vgs current gm gds
         if {$current <= 0 || $gm <= 0 || $gds <= 0 || $current >= $last} {
             break
@@ -312,6 +320,7 @@ proc beibias::tables::read_table {path} {
     }
     dict set header blocks $blocks
     dict set header path $path
+    dict set header serial [incr [namespace current]::serial]
     return $header
 }
 
@@ -401,9 +410,28 @@ proc beibias::tables::lookup_in {table vds geometry idw} {
     return $result
 }
 
+namespace eval beibias::tables {
+    variable neighbour_cache {}
+    variable serial 0                   ;# one a table read, keys the cache
+}
+
 # The four blocks around a drain voltage and geometry, each with its weight
 # and its name for messages. On a grid line a block comes twice.
 proc beibias::tables::neighbours {table vds geometry} {
+    variable neighbour_cache
+    if {![dict exists $table serial]} {
+        return [find_neighbours $table $vds $geometry]
+    }
+    set key [list [dict get $table serial] $vds $geometry]
+    if {[dict exists $neighbour_cache $key]} {
+        return [dict get $neighbour_cache $key]
+    }
+    set found [find_neighbours $table $vds $geometry]
+    dict set neighbour_cache $key $found
+    return $found
+}
+
+proc beibias::tables::find_neighbours {table vds geometry} {
     set where "[dict get $table device] [dict get $table corner] [dict get $table temp] C"
     set axis [expr {[dict get $table kind] eq "general" ? "l" : "stack"}]
     set blocks [dict get $table blocks]

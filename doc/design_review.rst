@@ -29,8 +29,9 @@ describes, and both were entered because they held for the plan.
        with 24 % PTAT. An rppd segment is added as a sixth leaf cell.
      - Built on the schematic. signoff's iout/schematic item runs the dc
        bench at all 210 conditions, and ``beibias spread`` reads the least and
-       greatest output current from report.json and fails above 2.3. The
-       spread is 2.14 (67.85 to 145.1 nA, doc/bias100n.md).
+       greatest output current from report.json and fails above 2.3. With
+       the counts of ``beibias size`` the spread is 2.10 (66.55 to 139.79 nA,
+       doc/bias100n.md).
    * - R2
      - With a filter τ of 60 µs at tt the outputs need 611 to 705 µs to settle
        within 5 % at ss_wcs_cold and 1.08 V, even with an ideal core.
@@ -81,13 +82,15 @@ describes, and both were entered because they held for the plan.
        longer channels or cascodes to keep its line change within 2 %. The
        sizing report prints a headroom margin for each stack and fails when one
        is negative.
-     - Built in part. The line bench runs at ss_bcs_cold and 125 °C under the
-       line row; the worst change of all corners is there, 2.22 % with the
-       outputs at 0.6 V. ``make check-block`` prints the headroom margin of
-       every stack at 1.08 V at its worst corner and fails on a negative one;
-       the least is 3.0 mV (sink_ctat, ss_bcs_cold, 125 °C). A planted
-       negative margin in tests/cases/block fails tests/block.test. The test
-       on a sizing input comes with ``beibias size``, not built yet.
+     - Built. The line bench runs at ss_bcs_cold and 125 °C under the line
+       row; the worst change of all corners is there, 2.16 % with the outputs
+       at 0.6 V. ``make check-block`` prints the headroom margin of every
+       stack at 1.08 V at its worst corner and fails on a negative one; the
+       least is 10.5 mV (ctat_stack, ff_wcs_hot, 125 °C), and sink_ctat has
+       14.5 mV. A planted negative margin in tests/cases/block fails
+       tests/block.test. The sizing report of ``beibias size`` predicts the
+       margin of every stack from the tables, and the planted design input
+       tests/cases/size/negative_headroom.tcl stops ``beibias size``.
    * - R6
      - Under a layout fault an .ic on an unlabelled inner net is ignored with a
        warning, so the forced case starts from the operating point and the
@@ -132,16 +135,16 @@ describes, and both were entered because they held for the plan.
      - The tt budget is at most 285 nA, from an explicit branch list and the
        worst corner factor of the chosen design.
      - Built on the schematic. signoff's supply/schematic item holds
-       isupply_na at all seven corners at 27 °C: 266.6 nA at tt and 353.3 nA at
-       ss_bcs_cold, a factor of 1.33. The branch list of doc/bias100n.md sums
-       to 265.7 nA at tt.
+       isupply_na at all seven corners at 27 °C: 269.9 nA at tt and 357.6 nA at
+       ss_bcs_cold, a factor of 1.32. The branch list of doc/bias100n.md sums
+       to 269.0 nA at tt.
    * - R10
      - A prediction off by a factor of 2 or 3 is only flagged in the sizing
        report, and CI still passes.
      - Medium
      - For each kind of predicted figure a tcltest case at one point fails
        when prediction and bench differ by more than the stated tolerance.
-     - Built in part. tests/predict.test holds the predicted drain-current
+     - Built. tests/predict.test holds the predicted drain-current
        noise of one device and of one stack at 1 Hz and 10 kHz within 1 % of
        the hand product of the calculator's terms with the table's values,
        and a doubled flicker term or W/L in place of W·L moves the hand value
@@ -149,8 +152,12 @@ describes, and both were entered because they held for the plan.
        The block noise check fails when the predicted noise of the whole
        chain at output 1 is outside a factor of 1.3 of the simulated, and the
        planted fault chain_double (a doubled chain prediction) must fail it.
-       The cases for the block's other predicted figures come with the sizing
-       report, not built yet.
+       tests/size.test holds the sizing's predicted output current, supply
+       current, line change, output noise and σ of the output pair at tt,
+       27 °C against the benches of the sized schematic within factors of
+       1.1, 1.1, 1.5, 1.3 and 1.3, and a prediction twice the bench and a
+       missing bench value fail. ``beibias compare`` holds the same figures
+       against signoff's own run in CI (doc/bias100n.md).
    * - R11
      - The exact constants give 4.0578 nV/√Hz for 1 kΩ at 25 °C, which rounds
        to 4.06 and not to the printed 4.05.

@@ -20,22 +20,11 @@ set good_points {
 }
 
 # SET OF POINTS
-test points-count {the table set covers both devices, five corners, three temperatures and five drains} -body {
+test points-count {the table set covers both devices, five corners, three temperatures and seven drains} -body {
     set points [beibias::sweep::points]
     set general [llength [lsearch -all -index 1 $points general]]
     list [llength $points] $general [expr {[llength $points] - $general}]
-} -result {2340 1200 1140}
-
-test points-long-stack-low-drain {no unit point leaves under 10 mV a finger} -body {
-    set left {}
-    foreach swept [beibias::sweep::points unit] {
-        if {[dict get $swept vds] == 0.1 && [dict get $swept device] eq "sg13_lv_nmos"
-                && [dict get $swept corner] eq "tt" && [dict get $swept temp] == 27} {
-            lappend left [dict get $swept stack]
-        }
-    }
-    set left
-} -result {1 2 3 4 5 8}
+} -result {3570 1680 1890}
 
 test points-leaf {unit points use the leaf finger of each device} -body {
     lmap device {sg13_lv_nmos sg13_lv_pmos} {

@@ -233,6 +233,15 @@ test builder-fit-fails {a spectrum that the fit cannot follow on 1 Hz to 10 kHz 
     lmap row [beibias::tables::block $header $rows] {lindex $row 0}
 } -result {0.3 0.4 0.5 0.6}
 
+test builder-negative-gm-top {rows at the top of VGS with negative gm are left out, not read as the end} -body {
+    set rows [made_up_rows]
+    foreach {vgs current} {0.7 2.9e-6 0.8 2.7e-6} {
+        set gm [expr {-0.1 * $current}]
+        lappend rows [lreplace [lindex $rows end] 0 3 $vgs $current $gm [expr {abs($gm) / 50.0 + 1e-9}]]
+    }
+    lmap row [beibias::tables::block $header $rows] {lindex $row 0}
+} -result {0.1 0.2 0.3 0.4 0.5 0.6}
+
 test builder-too-few {a sweep with fewer than two valid rows stops the builder} -body {
     beibias::tables::block $header [lrange [made_up_rows] end end]
 } -returnCodes error -result {sweep sg13_lv_nmos_tt_27_vds0.6_l0.5 has fewer than two rows in its valid range}
@@ -282,16 +291,12 @@ test flicker-area {flicker per unit gate area at L 0.5 and 4 um lies within 2x} 
 
 test bound-stack {a stack count just past either end of the unit table stops} -body {
     set messages {}
-    foreach count {0.99 16.02} {
-        catch {beibias::tables::lookup unit sg13_lv_pmos tt 27 0.6 $count 1e-7} message
+    foreach count {0.99 32.02} {
+        catch {beibias::tables::lookup unit sg13_lv_nmos tt 27 0.6 $count 1e-7} message
         lappend messages $message
     }
     set messages
-} -result {{lookup outside the table in sg13_lv_pmos tt 27 C: stack 0.99 is below the least stack 1} {lookup outside the table in sg13_lv_pmos tt 27 C: stack 16.02 is above the greatest stack 16}}
-
-test bound-long-stack-low-drain {a long stack below 10 mV a finger has no block} -body {
-    beibias::tables::lookup unit sg13_lv_nmos tt 27 0.15 10 1e-8
-} -returnCodes error -result {table for sg13_lv_nmos tt 27 C has no block at stack 12, vds 0.1}
+} -result {{lookup outside the table in sg13_lv_nmos tt 27 C: stack 0.99 is below the least stack 1} {lookup outside the table in sg13_lv_nmos tt 27 C: stack 32.02 is above the greatest stack 32}}
 
 # COMMAND
 test command-lookup {the lookup command prints every column but ID/W} -body {

@@ -1,0 +1,2 @@
+targets {
+    output_current 100e-9

@@ -8,12 +8,12 @@ The tool runs in tclsh 8.6 with tcllib, and its layout part in Magic's Tcl shell
 
 | Command | What it does |
 |---|---|
-| `make` | paints the leaf cells, tiles the test tiles, writes their GDS under build/gds and writes the block's netlist to build/cells |
-| `make tables` | sweeps both devices over corners, temperatures, drain voltages and geometries and writes the gm/ID and noise tables under build/tables (doc/tables.md) |
+| `make` | builds the device tables when they are missing, sizes the block from design/bias100n.tcl into build/size, paints the leaf cells, tiles the test tiles, writes their GDS under build/gds and writes the block's netlist from the sizing to build/cells |
+| `make tables` | when build/tables is missing, sweeps both devices over corners, temperatures, drain voltages and geometries and writes the gm/ID and noise tables under build/tables (doc/tables.md) |
 | `make check-noise` | predicts the drain-current noise of every case in tests/cases/noise_devices from the tables and holds it against a direct ngspice .noise run within a factor of 1.3, then does the same for every device of the block against ngspice's breakdown of its output noise, and the whole chain within 1.3 (doc/noise_check.md) |
 | `make check-trnoise` | runs the block in a transient with seeded noise sources of its largest devices' densities, outside CI, and fails when the rms output current is more than 20 % from the .noise figure over 316 Hz to 10 kHz (doc/noise_check.md) |
 | `make check-block` | runs the block's schematic for the headroom of every stack, the phase margin of the VGS/R2 loop with its ringing, the start-up current, the supply branches and the PTAT current against n·UT·ln K / R1 (doc/bias100n.md) |
-| `make test` | builds as `make` and `make tables` do, runs the tcltest suites (tests/all.tcl), the noise checks, the block check, `signoff run signoff/bias100n.toml`, the spread and mismatch checks on its report and the drift check |
+| `make test` | builds as `make` and `make tables` do, runs the tcltest suites (tests/all.tcl), the noise checks, the block check, `signoff run signoff/bias100n.toml`, the spread and mismatch checks on its report, the drift check and the comparison of the sizing's predictions with the benches |
 | `make probes` | runs the short decks of benches/probes, whose figures the notes in doc/ quote |
 | `make characterise` | runs 300 mismatch samples of the mc bench at tt, outside CI, and fails when their σ exceeds 0.7 % (doc/bias100n.md) |
 
@@ -22,6 +22,8 @@ The tool runs in tclsh 8.6 with tcllib, and its layout part in Magic's Tcl shell
 `tclsh beibias/beibias predict KEY VALUE ...` predicts the drain-current noise of one device, for example `predict device sg13_lv_nmos corner tt temp 27 vds 0.6 w 2 l 0.7 id 100e-9`, or of a stack of leaf fingers counted as one device (`stack 3` in place of `w` and `l`, and `gm_id 8` in place of `id` where the bias is given by gm/ID). It prints the looked-up values, the spot noise at 1 Hz and 10 kHz in A/√Hz and the rms noise from 1 Hz to 10 kHz. The keys `at` and `band` take other spot frequencies and another band, and a case file of tests/cases/noise_devices can stand in for the keys. The noise calculator behind it is beibias/noise.tcl, written from the equations of the Noise Tutorial.
 
 `tclsh beibias/beibias netlist [SIZING [NETLIST]]` writes the block's netlist from design/bias100n.sizing to cells/bias100n.spice, the committed copy, which signoff holds equal to the one that `make` writes. `tclsh beibias/beibias spread REPORT [ITEM]` reads the least and greatest output current of signoff's iout item from report.json and fails when their ratio is above 2.3.
+
+`tclsh beibias/beibias size [--workers N] [DESIGN [SIZING [REPORT]]]` chooses the counts from the design input and the tables and writes the sizing, a report of its predicted figures and, beside the report, the predicted figures at tt, 27 °C. `predict-block` with the same arguments writes only the report and the figures of the given sizing, which stays as it is. `tclsh beibias/beibias compare VALUES PREDICTED` holds those figures against signoff's spec/values.csv and fails when one is outside its factor.
 
 `tclsh beibias/beibias block-noise [--workers N] [SIZING]` and `check-trnoise [--workers N] [SIZING]` run the block's noise checks on N cores and write build/block_noise/report.md and build/trnoise_check/report.md.
 
@@ -46,8 +48,8 @@ signoff is the sign-off of the project. It runs the kit's DRC and LVS decks, ext
 
 | Folder | Contents |
 |---|---|
-| beibias/ | the Tcl package (kit, spice, sweep, tables, noise, predict, netlist, block, blocknoise, trnoise, mismatch, drift), its command beibias/beibias and the Magic and KLayout steps under beibias/layout |
-| design/ | the block's sizing (design/bias100n.sizing) |
+| beibias/ | the Tcl package (kit, spice, sweep, tables, noise, predict, netlist, block, blocknoise, trnoise, mismatch, drift, size), its command beibias/beibias and the Magic and KLayout steps under beibias/layout |
+| design/ | the block's design input (design/bias100n.tcl) and, generated from it by `beibias size`, its sizing, report and predicted figures |
 | cells/ | leaf-cell paint scripts and their .mag views (cells/leaf), tile schematics, the tile list, the generated block netlist |
 | benches/ | signoff's dc, line, noise, mc and tempco benches; benches/probes holds the short runs behind figures in the notes |
 | signoff/ | configuration, locked limits, pending list |

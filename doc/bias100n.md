@@ -2,7 +2,7 @@
 
 bias100n gives eight 100 nA currents from PMOS sources. A beta-multiplier core makes a PTAT current in rhigh, a VGS/R2 loop makes a CTAT current in rppd, NMOS sinks copied from both sum them into a PMOS diode, and an RC filter carries that diode's gate to the eight outputs. Every device is built from the leaf cells of doc/leaf_cells.md: PMOS fingers of 1 µm by 10 µm, NMOS fingers of 2 µm by 5 µm, rhigh segments of 65.08 kΩ, rppd segments of 50.92 kΩ and cmim units of 151.6 fF (tt, 27 °C).
 
-The sizing in design/bias100n.sizing was chosen by simulation of the schematic over the corners, not computed by beibias; `beibias size` replaces it in a later step. `beibias netlist` writes cells/bias100n.spice from it, one kit instance for every finger, segment and unit, and no m=.
+`beibias size` computes the sizing in design/bias100n.sizing from the targets and choices of design/bias100n.tcl and the device tables (see Sizing below). `beibias netlist` writes cells/bias100n.spice from it, one kit instance for every finger, segment and unit, and no m=.
 
 | Port | Direction | Range |
 |---|---|---|
@@ -25,9 +25,9 @@ The sizing in design/bias100n.sizing was chosen by simulation of the schematic o
 | cross copies | ctat_core_copy 4 × 1 (core into d3), core_ctat_copy 8 × 1 (CTAT into n1) | d3, n1 | each loop starts the other |
 | compensation | 40 cmim units, 6.06 pF from d3 to vss | d3 | dominant pole of the VGS/R2 loop |
 | start-up | startup_sense 8 × 1, startup_sink 1 × 8, startup_hold 1 unit, startup_pull 1 × 1, startup_push 2 × 1 | su | pulls g1 down and charges d3 while the bias line is off |
-| summing sinks | sink_ptat 4 × 1 (gate n1), sink_ctat 30 × 1 (gate g3) | pb | PTAT and CTAT parts of the output |
-| bias line | line_diode 10 × 1 | pb | sets the outputs' gate; carries 0.4 of an output current |
-| filter | 77 rhigh segments (5.01 MΩ), 20 cmim units (3.03 pF) to vdd | pf | removes the white noise of the line above about 10 kHz |
+| summing sinks | sink_ptat 4 × 1 (gate n1), sink_ctat 27 × 1 (gate g3) | pb | PTAT and CTAT parts of the output |
+| bias line | line_diode 9 × 1 | pb | sets the outputs' gate; carries 0.46 of an output current |
+| filter | 76 rhigh segments (4.95 MΩ), 20 cmim units (3.03 pF) to vdd | pf | removes the white noise of the line above about 10 kHz |
 | outputs | output 4 × 1 (W 1 µm, L 40 µm), eight times | out1 to out8 | gm/ID 6.5 per volt at 100 nA |
 
 ### Why this topology
@@ -52,25 +52,26 @@ The current that the start-up branch puts into the loops at 125 °C is at most 1
 
 ### Compensation
 
-The VGS/R2 loop has 42 to 50 dB of gain at DC. Its second pole is at g3, where the stack and the CTAT sink (42 fingers in all) load the follower. In short runs of the schematic outside CI, with a stack of 6 fingers and a follower of two fingers in parallel, 10 cmim units on d3 left a least phase margin of 34° and 20 units 57.5°. The stack of 12 fingers in series, the CTAT sink of 30 and a follower of two fingers in series then brought 20 units down to 20.5°, and 40 units (6.06 pF) give 52.4°. The loop is broken at the follower's gate by a series source, which keeps the op, and runs at every corner at −40, 27 and 125 °C with all the block's own loads on it.
+The VGS/R2 loop has 42 to 50 dB of gain at DC. Its second pole is at g3, where the stack and the CTAT sink (39 fingers in all) load the follower. In short runs of the schematic outside CI, with a stack of 6 fingers and a follower of two fingers in parallel, 10 cmim units on d3 left a least phase margin of 34° and 20 units 57.5°. The stack of 12 fingers in series, the CTAT sink of 30 and a follower of two fingers in series then brought 20 units down to 20.5°, and 40 units (6.06 pF) gave 52.4°. With the CTAT sink of 27 that `beibias size` chose, 40 units give 54.6°. The loop is broken at the follower's gate by a series source, which keeps the op, and runs at every corner at −40, 27 and 125 °C with all the block's own loads on it.
 
 ## Simulated figures
 
-From `signoff run signoff/bias100n.toml` on the schematic, in the clean-clone CI of commit 05b2b80 (spec items supply/schematic, iout/schematic and line/schematic). The output current is the worst of the eight outputs at each condition, and the line change is the worst over both vout and the three temperatures of the line row.
+From `signoff sim signoff/bias100n.toml dc --schematic` and `line --schematic` on the schematic of this sizing, the runs whose values also make tests/fixtures/size/values.csv (the benches and items of `signoff run`). The output current is the worst of the eight outputs at each condition, and the line change is the worst over both vout and the three temperatures of the line row.
 
 | Corner | Supply at 27 °C, 1.2 V (nA) | Least output (nA) | Greatest output (nA) | Worst line change (%) |
 |---|---|---|---|---|
-| tt | 266.6 | 91.3 | 104.6 | 1.92 at 125 °C, 0.6 V |
-| ss_wcs_cold | 250.6 | 90.0 | 98.2 | 1.94 at 125 °C, 0.6 V |
-| ff_bcs_hot | 296.6 | 95.6 | 116.4 | 1.95 at 125 °C, 0.6 V |
-| ff_wcs_hot | 204.8 | 67.9 | 78.5 | 1.91 at 125 °C, 0.6 V |
-| ss_bcs_cold | 353.3 | 120.0 | 145.1 | 2.22 at 125 °C, 0.6 V |
-| sf | 279.8 | 94.1 | 104.6 | 1.84 at 125 °C, 0.6 V |
-| fs | 253.8 | 88.9 | 104.5 | 2.01 at 125 °C, 0.6 V |
+| tt | 269.9 | 89.9 | 100.9 | 1.88 at 125 °C, 0.6 V |
+| ss_wcs_cold | 253.8 | 88.5 | 95.0 | 1.90 at 125 °C, 0.6 V |
+| ff_bcs_hot | 299.9 | 93.9 | 112.1 | 1.91 at 125 °C, 0.6 V |
+| ff_wcs_hot | 207.2 | 66.5 | 75.6 | 1.88 at 125 °C, 0.6 V |
+| ss_bcs_cold | 357.6 | 118.0 | 139.8 | 2.16 at 125 °C, 0.6 V |
+| sf | 283.3 | 92.8 | 101.5 | 1.81 at 125 °C, 0.6 V |
+| fs | 256.8 | 86.7 | 100.2 | 1.96 at 125 °C, 0.6 V |
 
-- Spread of the output current over all 210 conditions of the iout row: 145.1 / 67.85 = 2.14, against 2.3 of the budget and 2.67 of the row. The least is at ff_wcs_hot, 27 °C, 1.08 V, 0.6 V out, the greatest at ss_bcs_cold, 125 °C, 1.32 V, 0.2 V out. The spread comes from the corners, not from temperature: at tt the output moves between 91.3 and 104.6 nA from −40 to 125 °C. `beibias spread` reads it from report.json and fails above 2.3.
-- The worst line change is 2.22 % at ss_bcs_cold, 125 °C with the outputs at 0.6 V, the corner of finding R5 and case S1.
-- Supply: 266.6 nA at tt and 353.3 nA at ss_bcs_cold, a corner factor of 1.33.
+- Spread of the output current over all 210 conditions of the iout row: 139.79 / 66.55 = 2.10, against 2.3 of the budget and 2.67 of the row. The least is at ff_wcs_hot, 27 °C, 1.08 V, 0.6 V out, the greatest at ss_bcs_cold, 125 °C, 1.32 V, 0.2 V out, and their geometric mean is 96.5 nA. The spread comes from the corners, not from temperature: at tt the output moves between 89.9 and 100.9 nA from −40 to 125 °C. `beibias spread` reads it from report.json and fails above 2.3.
+- The worst line change is 2.16 % at ss_bcs_cold, 125 °C with the outputs at 0.6 V, the corner of finding R5 and case S1.
+- Supply: 269.9 nA at tt and 357.6 nA at ss_bcs_cold, a corner factor of 1.32.
+- The sizing that simulation chose before `beibias size` (a CTAT sink of 30 fingers, a bias-line diode of 10 and R_f of 77 segments) gave a spread of 2.14 (67.85 to 145.1 nA) and a worst line change of 2.22 % in the clean-clone CI of commit 5b7f845.
 
 ### Supply branches at tt, 27 °C, 1.2 V
 
@@ -83,23 +84,23 @@ From `signoff run signoff/bias100n.toml` on the schematic, in the clean-clone CI
 | VGS/R2 loop, stack (ctat_pmos_copy) | 68.8 |
 | core copy into the stack (ctat_core_copy) | 5.0 |
 | start-up sense | 0.4 |
-| bias line (line_diode, both sinks) | 38.9 |
-| total | 265.7 |
+| bias line (line_diode, both sinks) | 42.2 |
+| total | 269.0 |
 
-`make check-block` reads the branches from the drain current of every PMOS stack on vdd at the end of a supply ramp, and fails when they sum to more than the 330 nA of the architecture's budget or differ from the supply less the outputs of the same run by more than 2 %. They sum to 265.7 nA against 266.6 nA; we have not traced the remaining 1 nA.
+`make check-block` reads the branches from the drain current of every PMOS stack on vdd at the end of a supply ramp, and fails when they sum to more than the 330 nA of the architecture's budget or differ from the supply less the outputs of the same run by more than 2 %. They sum to 269.0 nA against 269.9 nA; we have not traced the remaining 1 nA.
 
 ### Checks of our own
 
-`make check-block` (beibias/block.tcl) runs on the schematic and writes build/block_check/report.md. The figures below are from its run in the clean-clone CI of commit 05b2b80.
+`make check-block` (beibias/block.tcl) runs on the schematic and writes build/block_check/report.md. The figures below and the branch currents above are from `beibias check-block --workers 4` on this sizing (132 s).
 
 | Check | Figure | Holds |
 |---|---|---|
-| headroom at 1.08 V, outputs at 0.6 V, every corner at −40, 27 and 125 °C | least margin 3.0 mV (sink_ctat, ss_bcs_cold, 125 °C), then 10.6 mV (ctat_stack, ff_wcs_hot, 125 °C) | no judged stack below 0 mV |
-| phase margin of the VGS/R2 loop, every corner at −40, 27 and 125 °C | least 52.4° (ff_bcs_hot, −40 °C), 59.2° at tt, 27 °C | at least 45° |
-| ringing of a 0.2 nA step into d3 at tt, 27 °C | 5.6 % overshoot, damping 0.68, 63.9° | within 10° of the loop gain at tt |
+| headroom at 1.08 V, outputs at 0.6 V, every corner at −40, 27 and 125 °C | least margin 10.5 mV (ctat_stack, ff_wcs_hot, 125 °C), then 14.5 mV (sink_ctat, ss_bcs_cold, 125 °C) | no judged stack below 0 mV |
+| phase margin of the VGS/R2 loop, every corner at −40, 27 and 125 °C | least 54.6° (ff_bcs_hot, −40 °C), 61.0° at tt, 27 °C | at least 45° |
+| ringing of a 0.2 nA step into d3 at tt, 27 °C | 3.4 % overshoot, damping 0.73, 66.8° | within 10° of the loop gain at tt |
 | start-up current at 125 °C, ff corners, 1.08 to 1.32 V | at most 120 pA | at most 1 nA |
 | PTAT current of M2 at tt, 27 °C | 39.7 nA simulated, 43.0 nA from n·UT·ln K / R1 | within 20 % |
-| supply branches at tt, 27 °C | 265.7 nA, against 266.6 nA of supply less the outputs | at most 330 nA, within 2 % |
+| supply branches at tt, 27 °C | 269.0 nA, against 269.9 nA of supply less the outputs | at most 330 nA, within 2 % |
 
 The headroom margin is VDS less VDSAT of the drain-side finger of each branch, because a series stack is saturated when that finger is. Diodes are printed but not judged: in weak inversion a diode's VDS, equal to its VGS, is below the model's saturation voltage by nature (core_nmos_diode sits at −79 mV at ff_wcs_hot, 125 °C). The start-up switches are not judged either, because they sit in triode or off by design.
 
@@ -109,7 +110,7 @@ The phase margin from the ringing assumes a pole pair, from whose overshoot it t
 
 ### Noise
 
-The noise bench runs .noise from 1 Hz to 10 kHz at 20 points a decade at tt, 27 °C, 1.2 V, with every output held at 0.4 V and its current sensed by a CCVS on the 0 V source that holds it. It prints inoise_pct, the rms output noise over the band relative to the DC current, for each output. In the clean-clone CI of commit 5b7f845 output 1 gave 0.0557385 % and outputs 2 to 8 gave 0.0557389 %, against 0.2 % of the noise row and 0.1 % of the budget. Output 1 carries 52.36 pA rms at 93.94 nA (`beibias block-noise`, doc/noise_check.md). The largest contributions over 316 Hz to 10 kHz come from the CTAT mirror (ctat_pmos_diode and ctat_pmos_copy), then from the output stack itself, the bias-line diode and R_f.
+The noise bench runs .noise from 1 Hz to 10 kHz at 20 points a decade at tt, 27 °C, 1.2 V, with every output held at 0.4 V and its current sensed by a CCVS on the 0 V source that holds it. It prints inoise_pct, the rms output noise over the band relative to the DC current, for each output. `signoff sim signoff/bias100n.toml noise --schematic` on this sizing gave 0.0560 % as the worst of the eight outputs, against 0.2 % of the noise row and 0.1 % of the budget. Output 1 carries 51.45 pA rms at 91.88 nA (`beibias block-noise`, doc/noise_check.md). With the sizing before `beibias size` the clean-clone CI of commit 5b7f845 gave 0.0557 %. In that sizing's transient check the largest contributions over 316 Hz to 10 kHz came from the CTAT mirror (ctat_pmos_diode and ctat_pmos_copy), then from the output stack itself, the bias-line diode and R_f.
 
 ### Temperature drift
 
@@ -117,13 +118,100 @@ The tempco bench sweeps the temperature at tt in steps of 1 K, from 27 °C up to
 
 | Output 1 at tt, 1.2 V, 0.4 V out | Current (nA) |
 |---|---|
-| −40 °C | 92.14 |
-| 27 °C | 93.94 |
-| 125 °C | 103.67 |
-| drift, swept | 744.0 ppm/K |
-| drift from the three currents | 744.2 ppm/K |
+| −40 °C | 90.72 |
+| 27 °C | 91.88 |
+| 125 °C | 99.99 |
+| drift, swept | 611.4 ppm/K |
+| drift from the three currents | 611.4 ppm/K |
 
-The swept figure is from `signoff sim signoff/bias100n.toml tempco --schematic --corner tt` (10.8 s) and again 744.014 ppm/K in the clean-clone CI of commit 5b7f845, and the three currents from `beibias drift`, which runs the dc bench's supply ramp at each temperature. The two values agree within 0.02 %, so the least and greatest currents of the sweep lie at −40 and 125 °C. The drift is a stretch row without a limit. `make test` runs `beibias drift` on the report of signoff's run and fails when the two values differ by more than 0.5 %.
+The swept figure is from `signoff sim signoff/bias100n.toml tempco --schematic --corner tt` on this sizing (611.428 ppm/K), and the three currents from `beibias::drift::currents` on its netlist, which runs the dc bench's supply ramp at each temperature. The two values agree within 0.01 %, so the least and greatest currents of the sweep lie at −40 and 125 °C. The sizing before `beibias size` gave 744.0 ppm/K. The drift is a stretch row without a limit. `make test` runs `beibias drift` on the report of signoff's run and fails when the two values differ by more than 0.5 %.
+
+## Sizing
+
+`beibias size` (beibias/size.tcl) reads design/bias100n.tcl and the device tables and writes design/bias100n.sizing, design/bias100n.report and design/bias100n.predicted. `make` runs it into build/size, and signoff holds the three committed files equal to the built ones, so CI builds the block from its targets.
+
+| Input | Value | Use |
+|---|---|---|
+| output band | 60 to 160 nA | its geometric mean, 98 nA, is the centre that the band of predicted output currents is set on |
+| core current | 37 nA at tt, 27 °C | R1 in whole rhigh segments |
+| CTAT current | 68 nA at tt, 27 °C | R2 in whole rppd segments |
+| K | 8 | M2's fingers in parallel |
+| output gm/ID | 6.7 per volt at 98 nA, tt, 27 °C | the output stack count |
+| summing sinks | sink_ptat of 4 fingers, sink_ctat counted from 24 to 32 | the CTAT weight, for the least predicted spread |
+| bias-line diode | counted from 8 to 12 | the centre of the band |
+| filter | 15 µs with 20 cmim units | R_f in whole segments |
+| fixed | the core's mirrors and cascode, the CTAT stack of 12 and its follower, the compensation of 40 units, the start-up devices | kept from the schematic that simulation chose |
+
+The model solves the block's operating point from the unit tables at every corner and table temperature (−40, 27 and 125 °C). The core's current I2 satisfies VGS1(I2 plus the CTAT copy into n1) = VGS2(I2) + n2·I2·R1, where n2, taken from M2's weak-inversion gm/ID, carries the body effect of M2's raised source. The CTAT current is the stack's VGS at its current (the loop's copy plus the core's copy) over R2. Both are found as one fixed point, and the node voltages that set each lookup's VDS are refined in three passes. The sinks, the line diode and the outputs follow from the two gate voltages. A drain voltage below 0.1 V is looked up at 0.1 V. The resistor segments and the cmim unit of each resistor corner and temperature come from one op and one ac run of a single segment and unit. The noise is the chain prediction of the block noise check (tables and calculator through the simulated gains of the sized netlist), and σ is the kit's formula of `beibias mismatch`.
+
+A negative headroom margin (VDS less 2/(gm/ID) of each judged stack at 1.08 V with the outputs at 0.6 V, at every corner and temperature), a lookup outside a table or a target that no count in its range reaches stops the sizing with a message that names the stack, the bound or the target. tests/cases/size/negative_headroom.tcl holds the outputs up to 0.9 V and stops `beibias size` at the output stack.
+
+### Chosen counts
+
+| Device | Before `beibias size` (simulation) | `beibias size` |
+|---|---|---|
+| R1 | 26 segments | 26 |
+| R2 | 90 segments | 90 |
+| sink_ctat | 30 fingers | 27 |
+| line_diode | 10 fingers | 9 |
+| output | 4 fingers | 4 |
+| R_f | 77 segments | 76 |
+| C_f | 20 units | 20 |
+
+The predicted band of the new counts is 74.0 to 141.1 nA, a spread of 1.91 and a centre of 102.2 nA. Simulation puts it at 66.5 to 139.8 nA, a spread of 2.10 and a centre of 96.5 nA. The sizing passes the supply, iout, line, noise and mismatch items on the schematic and every check of `make check-block` (figures above).
+
+### Predicted against simulated
+
+Predicted from design/bias100n.report, simulated from `signoff sim signoff/bias100n.toml dc --schematic` and `line --schematic` on this sizing. The output current is the least and greatest over 0.2 and 0.6 V out at the corner's supply, the supply current is at 27 °C and 1.2 V (the supply row), and the line change is the worst over both ends of the output range.
+
+| Corner | Temperature (°C) | Supply (V) | Least output, predicted / simulated (nA) | Greatest output (nA) | Supply current (nA) | Line change (%) |
+|---|---|---|---|---|---|---|
+| tt | −40 | 1.20 | 94.5 / 90.6 | 94.7 / 90.8 | 251.3 / (not run) | 1.45 / 1.53 |
+| tt | 27 | 1.20 | 96.2 / 91.8 | 96.4 / 91.9 | 262.1 / 269.9 | 1.43 / 1.52 |
+| tt | 125 | 1.20 | 103.7 / 99.9 | 103.9 / 100.1 | 290.1 / (not run) | 1.70 / 1.88 |
+| ss_wcs_cold | −40 | 1.08 | 90.2 / 88.8 | 90.4 / 89.0 | 241.2 / (not run) | 1.66 / 1.66 |
+| ss_wcs_cold | 27 | 1.08 | 90.9 / 88.9 | 91.0 / 89.1 | 248.0 / 253.8 | 1.52 / 1.59 |
+| ss_wcs_cold | 125 | 1.08 | 94.6 / 93.1 | 94.9 / 93.3 | 266.2 / (not run) | 1.73 / 1.90 |
+| ff_bcs_hot | −40 | 1.32 | 101.0 / 95.3 | 101.2 / 95.5 | 269.8 / (not run) | 1.34 / 1.47 |
+| ff_bcs_hot | 27 | 1.32 | 105.3 / 96.8 | 105.5 / 96.9 | 288.6 / 299.9 | 1.36 / 1.50 |
+| ff_bcs_hot | 125 | 1.32 | 117.8 / 111.9 | 117.9 / 112.1 | 331.9 / (not run) | 1.73 / 1.91 |
+| ff_wcs_hot | −40 | 1.08 | 74.2 / 68.5 | 74.4 / 68.7 | 196.7 / (not run) | 1.27 / 1.34 |
+| ff_wcs_hot | 27 | 1.08 | 74.0 / 66.5 | 74.2 / 66.7 | 200.6 / 207.2 | 1.16 / 1.34 |
+| ff_wcs_hot | 125 | 1.08 | 74.0 / 74.1 | 74.2 / 74.3 | 208.8 / (not run) | 1.52 / 1.88 |
+| ss_bcs_cold | −40 | 1.32 | 121.2 / 120.4 | 121.4 / 120.6 | 324.9 / (not run) | 1.82 / 2.01 |
+| ss_bcs_cold | 27 | 1.32 | 126.4 / 124.9 | 126.5 / 125.0 | 347.4 / 357.6 | 1.80 / 1.83 |
+| ss_bcs_cold | 125 | 1.32 | 140.9 / 139.6 | 141.1 / 139.8 | 400.4 / (not run) | 2.23 / 2.16 |
+| sf | −40 | 1.20 | 99.5 / 93.6 | 99.7 / 93.8 | 264.1 / (not run) | 1.52 / 1.55 |
+| sf | 27 | 1.20 | 101.5 / 94.2 | 101.7 / 94.3 | 275.7 / 283.3 | 1.42 / 1.50 |
+| sf | 125 | 1.20 | 109.3 / 100.5 | 109.5 / 100.7 | 305.3 / (not run) | 1.67 / 1.81 |
+| fs | −40 | 1.20 | 89.6 / 87.5 | 89.8 / 87.6 | 238.9 / (not run) | 1.48 / 1.53 |
+| fs | 27 | 1.20 | 91.1 / 88.9 | 91.3 / 89.0 | 248.8 / 256.8 | 1.40 / 1.54 |
+| fs | 125 | 1.20 | 97.0 / 99.2 | 97.1 / 99.3 | 273.3 / (not run) | 1.74 / 1.96 |
+
+| Figure | Predicted over simulated | Farthest from 1 |
+|---|---|---|
+| output current, 21 conditions | 0.978 to 1.112 | 1.112 at ff_wcs_hot, 27 °C |
+| supply current, 7 corners | 0.962 to 0.977 | 0.962 at ff_bcs_hot |
+| line change, 21 conditions | 0.807 to 1.033 | 0.807 at ff_wcs_hot, 125 °C |
+| output noise, tt | 0.949 | |
+| σ of the output pair, tt | 0.965 | |
+
+The model reads the output current high at all but two conditions, by up to 11 % at ff_wcs_hot, 27 °C, and the supply low by 2 to 4 %, and it reads the line change low by up to 19 %. We have not traced either further.
+
+### Predictions held against the benches
+
+`beibias compare` (in `make test`) holds the figures of design/bias100n.predicted at tt, 27 °C against signoff's values.csv, and tests/size.test holds the same figures, the DC ones computed afresh from the tables, against tests/fixtures/size/values.csv. A figure outside its factor either way fails (design review, finding R10).
+
+| Figure at tt, 27 °C | Predicted | Simulated | Ratio | Factor |
+|---|---|---|---|---|
+| output at 0.2 V out | 96.37 nA | 91.94 nA | 1.048 | 1.1 |
+| output at 0.6 V out | 96.23 nA | 91.80 nA | 1.048 | 1.1 |
+| supply current | 262.1 nA | 269.9 nA | 0.971 | 1.1 |
+| line change | 1.428 % | 1.516 % | 0.942 | 1.5 |
+| output noise | 0.0531 % | 0.0560 % | 0.949 | 1.3 |
+| σ of the output pair | 0.459 % | 0.476 % | 0.965 | 1.3 |
+
+The simulated column is from the signoff sim runs above (mc with 40 samples). A planted prediction twice the bench fails each factor, and so does a missing bench value.
 
 ## Monte Carlo
 
@@ -132,10 +220,11 @@ benches/mc.sp holds the eight outputs at 0.4 V, takes op, and prints pair_mismat
 | Figure | Samples (seeds) | σ of pair_mismatch_pct | Run |
 |---|---|---|---|
 | kit's formula | | 0.459 % | `beibias mismatch`, from the sizing and the unit tables |
-| mismatch/schematic | 40 (1 to 40) | 0.403 % | `signoff run signoff/bias100n.toml` in the clean-clone CI of commit 5b7f845 |
-| `make characterise` | 300 (1 to 300) | 0.451 % | `signoff sim signoff/bias100n.toml mc --schematic --samples 300 -j 2` |
+| mismatch/schematic, this sizing | 40 (1 to 40) | 0.476 % | `signoff sim signoff/bias100n.toml mc --schematic --samples 40 -j 2` |
+| mismatch/schematic, the sizing before `beibias size` | 40 (1 to 40) | 0.403 % | `signoff run signoff/bias100n.toml` in the clean-clone CI of commit 5b7f845 |
+| `make characterise`, the sizing before `beibias size` | 300 (1 to 300) | 0.451 % | `signoff sim signoff/bias100n.toml mc --schematic --samples 300 -j 2` |
 
-The 300 samples stay within the 0.7 % of the budget (design review, finding R8), and `make characterise` fails above it. Their mean current ranged from 88.7 to 100.8 nA, and the mean of pair_mismatch_pct was 0.018 %. Taken 40 consecutive seeds at a time, the σ ranged from 0.403 to 0.542 %.
+The 300 samples stay within the 0.7 % of the budget (design review, finding R8), and `make characterise` fails above it. Their mean current, in the sizing before `beibias size`, ranged from 88.7 to 100.8 nA, and the mean of pair_mismatch_pct was 0.018 %. Taken 40 consecutive seeds at a time, the σ ranged from 0.403 to 0.542 %.
 
 ### The kit's formula
 
@@ -153,11 +242,11 @@ A series stack carries the current of its mean finger conductance, so the mobili
 
 The bias line is common to all outputs, so only the two output devices differ, and the pair's σ is √2 times that of one output, 0.459 %. The width term is 38 % of the variance.
 
-`beibias mismatch` (in `make test`) reads the σ of the 40 samples from the item mismatch/schematic of report.json and fails when it is more than 25 % from the formula. A σ from 40 samples has a standard error of 11.3 %, and 25 % is 2.2 of those. The 40 samples give 0.877 of the formula and the 300 samples 0.981.
+`beibias mismatch` (in `make test`) reads the σ of the 40 samples from the item mismatch/schematic of report.json and fails when it is more than 25 % from the formula. A σ from 40 samples has a standard error of 11.3 %, and 25 % is 2.2 of those. On the sizing before `beibias size` the 40 samples gave 0.877 of the formula and the 300 samples 0.981, and on this sizing the 40 samples give 1.036. The outputs are the same stacks of four fingers in both, so the formula is the same.
 
 ## Simulation notes
 
 - op does not converge at the cold slow corners: Newton, gmin stepping and source stepping fail, and ngspice's transient op of 10 µs ends before the block has started. The dc and line benches and our own op runs therefore take the operating point at the end of a dc sweep of the supply from 0 V. While the sweep is below vout, each output is held at the supply by a behavioural source in the bench, so that no output drain is forward biased into its well. No bench sets a .nodeset or an .ic. The sweep's first point, at 0 V, is itself found only by ngspice's transient fallback at the cold slow corners (the same happens with the supply source set to 0 V), and signoff notes this for the dc and line benches; every later point is a Newton solution from the one before.
-- The loop-gain runs need an op for the ac analysis, and the ringing run one for its transient. They take a .nodeset from a supply ramp of their own corner and temperature, and fail when the op's output current differs from the ramp's by more than 2 %. These runs are our check of the loop, not signoff benches. The ringing started from the op found from scratch gave 4.9 % overshoot (64.7°) in the CI of 82aab7c, and from the nodeset 5.6 % (63.9°). We have not found which start is nearer to the settled loop.
-- In short runs outside CI at ss_wcs_cold, −40 °C, the end of the ramp depended on its step by about 1 %: 91.08 nA with steps of 10 mV and 90.20 nA with 20 mV. The core's nets agree to 0.1 mV; the difference is in pf, which is fed only through the 77 segments of R_f and carries the outputs' gate leakage (pf sits 1.8 to 2.4 mV above pb). We have not found its cause. The benches use 10 mV steps for dc and 20 mV for line.
+- The loop-gain runs need an op for the ac analysis, and the ringing run one for its transient. They take a .nodeset from a supply ramp of their own corner and temperature, and fail when the op's output current differs from the ramp's by more than 2 %. These runs are our check of the loop, not signoff benches. With the sizing before `beibias size`, the ringing started from the op found from scratch gave 4.9 % overshoot (64.7°) in the CI of 82aab7c, and from the nodeset 5.6 % (63.9°). We have not found which start is nearer to the settled loop.
+- In short runs outside CI at ss_wcs_cold, −40 °C, the end of the ramp depended on its step by about 1 %: 91.08 nA with steps of 10 mV and 90.20 nA with 20 mV. The core's nets agree to 0.1 mV; the difference is in pf, which is fed only through the segments of R_f (77 in that sizing) and carries the outputs' gate leakage (pf sits 1.8 to 2.4 mV above pb). We have not found its cause. The benches use 10 mV steps for dc and 20 mV for line.
 - Every run prints many warnings of the kit's R3 resistor model that a voltage exceeds vmax.

@@ -136,34 +136,33 @@ The prediction of a transistor group is the table prediction at the group's ID a
 | core_pmos_diode | 1.984e-08 | 0.371 | 20.4 | 1.000 | 1.140 | 1.071 | within |
 | core_pmos_copy | 2.002e-08 | 1.029 | 20.5 | 1.000 | 1.140 | 1.070 | within |
 | core_nmos_diode | 4.434e-08 | 0.171 | 28.2 | 0.999 | 1.148 | 1.049 | within |
-| core_nmos_wide | 4.961e-09 | 0.351 | 31.4 | 1.011 | 1.194 | 1.153 | within |
-| core_cascode | 4.962e-09 | 0.411 | 31.4 | 1.021 | 1.195 | 1.157 | within |
+| core_nmos_wide | 4.961e-09 | 0.351 | 31.4 | 1.001 | 1.194 | 1.151 | within |
+| core_cascode | 4.961e-09 | 0.411 | 31.4 | 1.010 | 1.194 | 1.155 | within |
 | core_resistor | - | 0.067 | - | 0.708 | 1.000 | 0.999 | outside |
-| ctat_stack | 7.378e-08 | 0.565 | 14.5 | 1.001 | 1.006 | 1.004 | within |
-| ctat_follower | 6.852e-08 | 0.486 | 24.3 | 0.995 | 1.050 | 1.019 | within |
+| ctat_stack | 7.377e-08 | 0.565 | 14.5 | 1.001 | 1.006 | 1.003 | within |
+| ctat_follower | 6.851e-08 | 0.486 | 24.3 | 0.990 | 1.049 | 1.017 | within |
 | ctat_resistor | - | 0.313 | - | 0.963 | 0.999 | 1.000 | within |
 | ctat_pmos_diode | 3.424e-08 | 0.400 | 17.4 | 1.001 | 1.124 | 1.053 | within |
 | ctat_pmos_copy | 3.439e-08 | 0.635 | 17.4 | 1.001 | 1.124 | 1.053 | within |
-| ctat_core_copy | 4.995e-09 | 0.635 | 20.5 | 1.000 | 1.009 | 1.013 | within |
-| core_ctat_copy | 4.309e-09 | 1.029 | 17.4 | 0.998 | 1.016 | 1.010 | within |
-| startup_sense | 4.543e-11 | 0.001 | - | - | - | - | no prediction: lookup outside the table in sg13_lv_pmos tt 27 C: vds 0.00060945 is below the least vds 0.1 |
-| startup_sink | 7.253e-17 | 0.781 | - | - | - | - | no prediction: lookup outside the table in sg13_lv_nmos tt 27 C, stack 1, vds 0.6: ID/W 3.62626e-17 A/um is below the least 5.9208e-13 A/um |
-| startup_pull | 1.597e-19 | 0.658 | - | - | - | - | no prediction: lookup outside the table in sg13_lv_pmos tt 27 C, stack 1, vds 0.6: ID/W 1.59707e-19 A/um is below the least 5.94099e-13 A/um |
-| startup_push | 1.404e-13 | 0.635 | - | - | - | - | no prediction: lookup outside the table in sg13_lv_pmos tt 27 C, stack 2, vds 0.6: ID/W 1.40351e-13 A/um is below the least 1.8406e-12 A/um |
-| sink_ptat | 1.114e-08 | 0.573 | 28.5 | 1.001 | 1.016 | 1.014 | within |
-| sink_ctat | 2.915e-08 | 0.573 | - | - | - | - | no prediction: lookup outside the table in sg13_lv_nmos tt 27 C: stack 30 is above the greatest stack 16 |
-| line_diode | 3.868e-08 | 0.627 | 6.65 | 1.011 | 1.005 | 1.006 | within |
+| ctat_core_copy | 4.994e-09 | 0.635 | 20.5 | 1.000 | 1.010 | 1.014 | within |
+| core_ctat_copy | 4.309e-09 | 1.029 | 17.4 | 0.998 | 1.013 | 1.009 | within |
+| startup_sense | 4.48e-11 | 0.001 | - | - | - | - | no prediction: lookup outside the table in sg13_lv_pmos tt 27 C: vds 0.000603625 is below the least vds 0.1 |
+| startup_sink | 7.257e-17 | 0.781 | - | - | - | - | no prediction: lookup outside the table in sg13_lv_nmos tt 27 C, stack 1, vds 0.6: ID/W 3.62846e-17 A/um is below the least 5.9208e-13 A/um |
+| startup_pull | 1.597e-19 | 0.658 | - | - | - | - | no prediction: lookup outside the table in sg13_lv_pmos tt 27 C, stack 1, vds 0.6: ID/W 1.5968e-19 A/um is below the least 5.94099e-13 A/um |
+| startup_push | 1.405e-13 | 0.635 | - | - | - | - | no prediction: lookup outside the table in sg13_lv_pmos tt 27 C, stack 2, vds 0.6: ID/W 1.40531e-13 A/um is below the least 1.8406e-12 A/um |
+| sink_ptat | 1.114e-08 | 0.576 | 28.5 | 1.000 | 1.016 | 1.014 | within |
+| sink_ctat | 3.243e-08 | 0.576 | 14.6 | 1.002 | 0.980 | 0.994 | within |
+| line_diode | 4.202e-08 | 0.624 | 6.72 | 1.009 | 1.005 | 1.006 | within |
 | filter_resistor | - | 0.004 | - | 1.000 | 1.000 | 1.000 | within |
-| output1 | 9.394e-08 | 0.800 | 6.72 | 0.999 | 1.024 | 1.013 | within |
+| output1 | 9.189e-08 | 0.800 | 6.79 | 0.999 | 1.024 | 1.013 | within |
 
-The figures are from `tclsh beibias/beibias block-noise --workers 6` on the tables of this change's sweep grid (33.8 s). Output 1 carries 93.94 nA with 52.36 pA rms from 1 Hz to 10 kHz (0.0557 %), and the chain predicts 51.01 pA, a ratio of 0.974. All devices that have a prediction lie within 1.0 to 1.2 except R1 (core_resistor), whose 1 Hz ratio is 0.708. The kit's rhigh model gives its body a 1/f source, and the calculator has thermal noise only. Six groups miss and are listed under misses: in signoff/pending.
+The figures are from `tclsh beibias/beibias block-noise --workers 4` on the sizing of `beibias size` and the tables of this change's sweep grid (64.1 s). Output 1 carries 91.88 nA with 51.45 pA rms from 1 Hz to 10 kHz (0.0560 %), and the chain predicts 51.15 pA, a ratio of 0.994. All devices that have a prediction lie within 0.98 to 1.2 except R1 (core_resistor), whose 1 Hz ratio is 0.708. The kit's rhigh model gives its body a 1/f source, and the calculator has thermal noise only. Five groups miss and are listed under misses: in signoff/pending.
 
 - core_resistor, for the 1/f noise above.
 - startup_sense, a switch in triode at 0.6 mV, below the tables' least drain voltage of 0.1 V.
 - startup_sink, startup_pull and startup_push, off by design, at 73 aA, 0.16 aA and 0.14 pA, below every table row.
-- sink_ctat, a stack of 30 fingers, above the unit tables' 16.
 
-The chain leaves out the groups without a prediction, which carry 3.99 % of the simulated output power.
+The CTAT sink, a stack of 27 fingers, is predicted from the NMOS stacks of 24 and 32 and lies within 0.98 to 1.0. With the sizing before `beibias size` (a sink of 30 fingers, beyond the stacks of 16 that the tables then held) it had no prediction. The chain leaves out the groups without a prediction, which carry 0.10 % of the simulated output power.
 
 tests/faults/chain_double.patch doubles the chain prediction, and signoff's faults check runs `make check-noise` on a copy with it applied, which must fail with "chain prediction is outside".
 
@@ -178,7 +177,7 @@ ngspice's trnoise source draws a new sequence on every run whether the seed is s
 - Seeds: two runs, with the sources of run k drawn from seeds 1000·k + 1 onwards, and their mean power is compared.
 - Left out: the groups beyond the 95 % and the gate and other non-channel sources of the chosen groups, which the report gives as the share that the sources carry. Between its corners the PWL is a straight line, which lowers the density that reaches a filtering node by up to 6 % at 10 kHz (sinc⁴ of 0.1), and nothing makes up for it. The sources are linear in a circuit that is linear at these levels, so the check tests the gains, the fit of the densities and the band integral, not the noise models.
 
-From `tclsh beibias/beibias check-trnoise --workers 2` on the same tables (217.6 s):
+From `tclsh beibias/beibias check-trnoise --workers 2` on the sizing before `beibias size` and the tables with stacks of up to 16 fingers (217.6 s):
 
 | Group | Output power in the band (A²) | White (A²/Hz) | Flicker at 1 Hz (A²/Hz) | α |
 |---|---|---|---|---|

@@ -11,10 +11,10 @@ Each sweep deck covers one device, process corner, temperature, drain voltage an
 | device | sg13_lv_nmos, sg13_lv_pmos | the same |
 | corner | tt, ss, ff, sf, fs (sections of cornerMOSlv.lib) | the same |
 | temperature | −40, 27, 125 °C | the same |
-| geometry | W 1 µm, L 0.13, 0.25, 0.5, 1, 2, 4, 8, 10 µm | leaf finger (NMOS 2 × 5 µm, PMOS 1 × 10 µm) in series stacks of 1, 2, 3, 4, 5, 8, 12 and 16 |
-| VDS | 0.1, 0.2, 0.6, 1.0, 1.32 V, VSB 0 V | the same, across the whole stack, and at least 10 mV a finger |
+| geometry | W 1 µm, L 0.13, 0.25, 0.5, 1, 2, 4, 8, 10 µm | leaf finger (NMOS 2 × 5 µm, PMOS 1 × 10 µm) in series stacks of 1, 2, 3, 4, 5, 8, 12 and 16, and for NMOS also 24 and 32 |
+| VDS | 0.1, 0.2, 0.3, 0.4, 0.6, 1.0, 1.32 V, VSB 0 V | the same, across the whole stack |
 
-This makes 1200 general and 1140 unit decks. Stacks of 12 and 16 fingers are not swept at 0.1 V, where no row of theirs is saturated, so a lookup there stops for want of a block. The drains of 0.1 and 1.32 V hold the block's diodes (core_nmos_diode runs at 0.17 V) and the copies near the supply. Every stack finger has its bulk on the bottom source, as in the layout, so the upper fingers run with a raised source (design review, finding R3).
+This makes 1680 general and 1890 unit decks. The drains of 0.1 and 1.32 V hold the block's diodes (core_nmos_diode runs at 0.17 V) and the copies near the supply, and 0.3 and 0.4 V the knee of the outputs and the bias-line diode, across which a straight line from 0.2 to 0.6 V put the sizing model's output current 2.9 % low at 0.48 V (tt, 27 °C). NMOS stacks of 24 and 32 hold the CTAT sink. PMOS stacks of 24 and 32 are left out: at 0.1 and 0.2 V the noise fit follows none of their rows, and the block has no PMOS stack that long. Every stack finger has its bulk on the bottom source, as in the layout, so the upper fingers run with a raised source (design review, finding R3).
 
 The temperature is set by `.temp` in the deck, and no deck resets. The parser also reads every "Doing analysis at TEMP" line of the log and fails a run that simulated at another temperature, because ngspice-45 drops a temperature set before a reset.
 
@@ -39,18 +39,18 @@ The table builder is the only place where the gate area enters, so no later code
 
 ### Noise fit
 
-At each point the spectrum Sid(f) is fitted to A/f^α + B with relative weights. For a given α, A and B follow from linear least squares, and α is found by a golden-section search between 0.3 and 2.5. The inner nodes of a long stack lift the spectrum above a few MHz, at picoamperes by orders of magnitude at 100 MHz, so the fit drops the top frequency and fits again while any point misses by more than 1 %, down to 1 Hz to 10 kHz. fit_hz records where it stopped. Over the whole set the fit ended at 100 MHz in 90,416 rows, 10 MHz in 55,594, 1 MHz in 63,786, 100 kHz in 53,339 and 10 kHz in 26,129.
+At each point the spectrum Sid(f) is fitted to A/f^α + B with relative weights. For a given α, A and B follow from linear least squares, and α is found by a golden-section search between 0.3 and 2.5. The inner nodes of a long stack lift the spectrum above a few MHz, at picoamperes by orders of magnitude at 100 MHz, so the fit drops the top frequency and fits again while any point misses by more than 1 %, down to 1 Hz to 10 kHz. fit_hz records where it stopped. Over the whole set the fit ended at 100 MHz in 126,355 rows, 10 MHz in 77,983, 1 MHz in 90,274, 100 kHz in 88,591 and 10 kHz in 55,302.
 
 ### Valid range
 
-Each block is read from the top of VGS down and ends at the first row where
+Each block is read from the top of VGS down. Rows at the top where gm is negative are left out first: a long stack deep in triode at high temperature loses current to mobility reduction there, above the peak of its current. The block then ends at the first row where
 
 - the drain current no longer falls with VGS, or gm or gds is not positive,
 - gm/ID exceeds q/kT, which channel current cannot do,
 - gm/ID has fallen below half its peak on the weak side, or
 - the noise fit misses by more than 1 % even on 1 Hz to 10 kHz, or puts α at an end of its search range.
 
-Below that row the drain current is junction and gate leakage, and ID/W no longer indexes the channel. For stacks of up to 12 fingers the least ID/W of a block ranges from 5.2e-15 A/µm (NMOS at −40 °C) to 5.0e-10 A/µm (PMOS at 125 °C), far below the 10 to 100 nA/µm at which the block runs. Stacks of 16 PMOS fingers lose their lower rows to the noise fit, and at 125 °C their blocks start at 7 to 17 nA/µm.
+Below that row the drain current is junction and gate leakage, and ID/W no longer indexes the channel. For NMOS stacks of up to 32 fingers and PMOS stacks of up to 8 the least ID/W of a block ranges from 5.2e-15 A/µm (NMOS at −40 °C) to 1.0e-9 A/µm, far below the 10 to 100 nA/µm at which the block runs. PMOS stacks of 12 and 16 fingers lose their lower rows to the noise fit, and at 125 °C their blocks start at up to 6.1 and 17 nA/µm.
 
 ### Lookup
 
@@ -90,6 +90,6 @@ The clean-clone CI of commit 5b7f845, with the grid of the table above (2340 dec
 
 ## Known weaknesses
 
-- At the bottom of the tables the fit returns α away from 1. Of 289,264 rows, 3,128 differ from 1 by more than 5 %, 2,016 of them in the unit tables and 1,112 in the general ones, all at 57 pA/µm or less. In a stack the inner-node pole enters the band there. In a single device we have not looked into the cause. The block runs its stacks at about 100 nA/µm, where α is 1.000.
+- At the bottom of the tables the fit returns α away from 1. Of 438,505 rows, 5,264 differ from 1 by more than 5 %, 3,507 of them in the unit tables and 1,757 in the general ones, all at 135 pA/µm or less. In a stack the inner-node pole enters the band there. In a single device we have not looked into the cause. The block runs its stacks at about 100 nA/µm, where α is 1.000.
 - The general tables hold W 1 µm only, and a lookup scales the current with W. For a PMOS of W 0.15 µm at L 0.13 µm the predicted noise is 0.64 to 0.74 of a direct run, outside the noise check's factor, because its flicker noise per unit drawn area is higher and, at gm/ID 8, its VSG is 40 mV lower at the same ID/W (doc/noise_check.md). The leaf fingers are 1 µm and 2 µm wide.
 - The table set assumes the bulk on the source. The summing sinks of a later design may run with a raised source of their own, which only the unit tables describe, and only inside a stack.
