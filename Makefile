@@ -3,6 +3,7 @@ CONFIG := signoff/bias100n.toml
 PROBES := $(basename $(notdir $(wildcard benches/probes/*.sp)))
 
 TABLES := build/tables/unit/sg13_lv_pmos_tt_27.table
+SIZING := build/size/bias100n.sizing
 
 .PHONY: all leaf tiles size netlist tables check-noise check-trnoise check-block test probes characterise clean
 
@@ -22,12 +23,14 @@ tables: $(TABLES)
 
 # Sizing from the design input and the tables; design/bias100n.sizing,
 # .report and .predicted are the committed copies.
-size: $(TABLES)
-	$(BEIBIAS) size design/bias100n.tcl build/size/bias100n.sizing build/size/bias100n.report
+$(SIZING): $(TABLES) design/bias100n.tcl beibias/size.tcl
+	$(BEIBIAS) size design/bias100n.tcl $(SIZING) build/size/bias100n.report
+
+size: $(SIZING)
 
 # Block netlist from the sizing; cells/bias100n.spice is the committed copy.
-netlist: size
-	$(BEIBIAS) netlist build/size/bias100n.sizing build/cells/bias100n.spice
+netlist: $(SIZING)
+	$(BEIBIAS) netlist $(SIZING) build/cells/bias100n.spice
 
 # Predicted device noise against direct .noise runs and the block's own, from the built tables.
 check-noise:

@@ -123,8 +123,9 @@ describes, and both were entered because they held for the plan.
        least 1 µm wide.
      - Built, with leaf fingers 1 µm (PMOS) and 2 µm (NMOS) wide.
        `make characterise`, outside CI, runs 300 samples of the mc bench on
-       the finger netlist at tt and fails above 0.7 %. It gave 0.451 %, and
-       the kit's full formula gives 0.459 % (doc/bias100n.md). `beibias
+       the finger netlist at tt and fails above 0.7 %. It gave 0.468 % on the
+       sizing of ``beibias size`` (0.451 % on the one before), and the kit's
+       full formula gives 0.459 % (doc/bias100n.md). `beibias
        mismatch` holds the σ of signoff's 40 samples within 25 % of the
        formula in CI.
    * - R9

@@ -222,9 +222,10 @@ benches/mc.sp holds the eight outputs at 0.4 V, takes op, and prints pair_mismat
 | kit's formula | | 0.459 % | `beibias mismatch`, from the sizing and the unit tables |
 | mismatch/schematic, this sizing | 40 (1 to 40) | 0.476 % | `signoff sim signoff/bias100n.toml mc --schematic --samples 40 -j 2` |
 | mismatch/schematic, the sizing before `beibias size` | 40 (1 to 40) | 0.403 % | `signoff run signoff/bias100n.toml` in the clean-clone CI of commit 5b7f845 |
+| `make characterise`, this sizing | 300 (1 to 300) | 0.468 % | `signoff sim signoff/bias100n.toml mc --schematic --samples 300 -j 3` |
 | `make characterise`, the sizing before `beibias size` | 300 (1 to 300) | 0.451 % | `signoff sim signoff/bias100n.toml mc --schematic --samples 300 -j 2` |
 
-The 300 samples stay within the 0.7 % of the budget (design review, finding R8), and `make characterise` fails above it. Their mean current, in the sizing before `beibias size`, ranged from 88.7 to 100.8 nA, and the mean of pair_mismatch_pct was 0.018 %. Taken 40 consecutive seeds at a time, the σ ranged from 0.403 to 0.542 %.
+The 300 samples stay within the 0.7 % of the budget (design review, finding R8), and `make characterise` fails above it. On this sizing their mean current ranged from 86.8 to 98.3 nA and the mean of pair_mismatch_pct was −0.012 %. On the sizing before `beibias size` the mean current ranged from 88.7 to 100.8 nA and the mean of pair_mismatch_pct was 0.018 %. Taken 40 consecutive seeds at a time, the σ ranged from 0.403 to 0.542 %.
 
 ### The kit's formula
 
@@ -242,7 +243,7 @@ A series stack carries the current of its mean finger conductance, so the mobili
 
 The bias line is common to all outputs, so only the two output devices differ, and the pair's σ is √2 times that of one output, 0.459 %. The width term is 38 % of the variance.
 
-`beibias mismatch` (in `make test`) reads the σ of the 40 samples from the item mismatch/schematic of report.json and fails when it is more than 25 % from the formula. A σ from 40 samples has a standard error of 11.3 %, and 25 % is 2.2 of those. On the sizing before `beibias size` the 40 samples gave 0.877 of the formula and the 300 samples 0.981, and on this sizing the 40 samples give 1.036. The outputs are the same stacks of four fingers in both, so the formula is the same.
+`beibias mismatch` (in `make test`) reads the σ of the 40 samples from the item mismatch/schematic of report.json and fails when it is more than 25 % from the formula. A σ from 40 samples has a standard error of 11.3 %, and 25 % is 2.2 of those. On the sizing before `beibias size` the 40 samples gave 0.877 of the formula and the 300 samples 0.981, and on this sizing the 40 samples give 1.036 and the 300 samples 1.019. The outputs are the same stacks of four fingers in both, so the formula is the same.
 
 ## Simulation notes
 

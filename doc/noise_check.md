@@ -27,7 +27,7 @@ The ratio is predicted over simulated noise current, as root density or rms. A c
 
 ## Cases
 
-The 26 cases of tests/cases/noise_devices lie off the table grid in drain voltage and in L, W or current. We wrote the first 21. The last five come from a probe of 64 further cases run outside the repository (all three misses of the probe, and two of its worst cases that passed).
+The 28 cases of tests/cases/noise_devices lie off the table grid in L, W or current. Twenty of them are off it in drain voltage too, while five sit at 0.3 V and three at 0.6 V. We wrote the first 21 and the last two. The five before those two come from a probe of 64 further cases run outside the repository (all three misses of the probe, and two of its worst cases that passed).
 
 | Case | Device | Corner, temperature | VDS | Geometry | Bias |
 |---|---|---|---|---|---|
@@ -57,6 +57,8 @@ The 26 cases of tests/cases/noise_devices lie off the table grid in drain voltag
 | pmos_fs_cold_narrow_gm_id8 | PMOS | fs, −40 °C | 0.3 V | W 0.15, L 0.13 µm | gm/ID 8 |
 | pmos_tt_narrow_gm_id8 | PMOS | tt, 27 °C | 0.6 V | W 0.15, L 0.13 µm | gm/ID 8 |
 | pmos_tt_narrow_gm_id20 | PMOS | tt, 27 °C | 0.6 V | W 0.15, L 0.13 µm | gm/ID 20 |
+| nmos_ss_cold_long_gm_id5_knee | NMOS | ss, −40 °C | 0.25 V | W 1, L 8.5 µm | gm/ID 5 |
+| pmos_tt_stack4_100n_knee | PMOS | tt, 27 °C | 0.25 V | 4 fingers | 100 nA |
 
 ## Results
 
@@ -92,6 +94,8 @@ The table below was printed by `make check-noise` in the clean-clone CI run of c
 | pmos_tt_weak_short | 3e-09 | 30.1 | 2.383e-12 | 2.384e-12 | 1.000 | 4.809e-14 | 4.823e-14 | 0.997 | 8.351e-12 | 8.362e-12 | 0.999 |
 
 Three cases miss, all of them PMOS of W 0.15 µm at L 0.13 µm, with ratios of 0.641 to 0.743 that hardly change with frequency. The general tables hold W 1 µm only, and the predictor scales the current and the gate area with the drawn W. Both spots of these cases are pure flicker noise (their corners lie above 10 MHz), so the miss lies in gm²·F over the gate area. At gm/ID 20 the simulated VSG is within 2 mV of the table's (0.428 V against 0.426 V), which leaves about 1.8 times the flicker power per unit drawn area of a 1 µm device. At gm/ID 8 the narrow PMOS also needs 40 to 44 mV less VSG at the same ID/W (0.600 V against 0.640 V at tt, 0.677 V against 0.721 V at fs and −40 °C). At the fs, −40 °C point the probe found 0.908 at W 0.3 µm, 0.936 at W 0.5 µm and 0.954 at W 1 µm. The three cases are listed under misses: in signoff/pending. The NMOS of the same size stays inside at 0.775. Tables at more widths would mend this. The block's leaf fingers are 1 µm and 2 µm wide.
+
+Since the sweep grid holds drains of 0.3 and 0.4 V, the five cases at 0.3 V sit on the grid in drain voltage. In the clean-clone CI of commit 73fd7da nmos_ss_cold_long_gm_id5 and pmos_tt_stack4_100n gave 1.000, and the narrow cases at fs, −40 °C gave 0.823 (NMOS) and 0.673 (PMOS). Two cases at 0.25 V were added to keep the knee between drains in the check, nmos_ss_cold_long_gm_id5_knee (0.973 at 1 Hz) and pmos_tt_stack4_100n_knee (0.980), in a short run of `beibias check-noise` on those two. The rest of this section describes the table above, from the grid of 0.2, 0.6 and 1.0 V.
 
 Of the cases at W of 1 µm or more, the worst ratio is 0.836, at 1 Hz for the NMOS of L 8.5 µm at gm/ID 5 and VDS 0.3 V. The next is 0.882, for four PMOS fingers at 100 nA and VDS 0.3 V. The lookup interpolates both in a straight line between the blocks at 0.2 V and 0.6 V, and at 0.3 V both run near the edge of saturation (VDS against 2/(gm/ID) of 0.4 V or less). In the probe, the block's own bias (stacks of 1, 2 and 4 leaf fingers at 100 nA over corners) gave 0.911 to 1.097.
 
@@ -194,7 +198,7 @@ From `tclsh beibias/beibias check-trnoise --workers 2` on the sizing before `bei
 | sink_ptat | 6.57e-23 | 3.05e-27 | 5.35e-25 | 1.000 |
 | ctat_resistor | 1.95e-23 | 3.62e-27 | 0 | 1.000 |
 
-The twelve groups carry 95.6 % of the .noise power in the band, and 88.2 % in the sources that the check puts in. The two runs gave 36.98 and 34.06 pA rms, a mean power of 35.55 pA rms against 39.15 pA from .noise, a ratio of 0.908. Sources that gave exactly their 88.2 % would make it √0.882 = 0.939.
+The twelve groups carry 95.6 % of the .noise power in the band, and 88.2 % in the sources that the check puts in. The two runs gave 36.98 and 34.06 pA rms, a mean power of 35.55 pA rms against 39.15 pA from .noise, a ratio of 0.908. Sources that gave exactly their 88.2 % would make it √0.882 = 0.939. On the sizing of `beibias size` and the tables of this change, `make check-trnoise` gave 36.17 and 33.75 pA rms, a mean power of 34.98 pA rms against 38.63 pA from .noise, a ratio of 0.905, with its groups carrying 95.8 % and its sources 88.4 % of the power (561.1 s on a machine busy with other runs).
 
 ## Calculator
 

@@ -86,7 +86,7 @@ We timed `tclsh beibias/beibias tables --workers N` in a clean clone of commit 4
 | 2 | 207.9 s | 35.5 s | 243.5 s | 0.34 s |
 | 1 | 400.0 s | 71.6 s | 471.6 s | 0.33 s |
 
-The clean-clone CI of commit 5b7f845, with the grid of the table above (2340 decks, stacks of up to 16 fingers), took 315.8 s for the sweeps and 54.9 s for the tables on 8 cores, 1.04 s a deck. The long stacks take most of it. The same three runs at commit 0162a2c, with the same decks and fits, took 92.2 s, 290.3 s and 588.6 s, and the clean-clone CI runs of commits 6ac0b93 and 4b5e865 built the tables on 8 cores in 61.1 s and 60.4 s. The machine's speed therefore moves by about a quarter from one hour to the next. The mean run is the time from the start of a deck's ngspice process to the end of its parse, so it grows when the workers fill every core. With eight workers the ngspice processes share the cores with the main tclsh, which reads and parses every log. The noise fits take most of the table part.
+The clean-clone CI of commit 5b7f845, with 2340 decks (drains of 0.1, 0.2, 0.6, 1.0 and 1.32 V, stacks of up to 16 fingers), took 315.8 s for the sweeps and 54.9 s for the tables on 8 cores, 1.04 s a deck. That of commit 73fd7da, with the grid of the table above (3570 decks), took 725.0 s and 73.2 s, 1.58 s a deck, while other runs of ours shared the machine for part of it. The long stacks take most of it. The same three runs at commit 0162a2c, with the same decks and fits, took 92.2 s, 290.3 s and 588.6 s, and the clean-clone CI runs of commits 6ac0b93 and 4b5e865 built the tables on 8 cores in 61.1 s and 60.4 s. The machine's speed therefore moves by about a quarter from one hour to the next. The mean run is the time from the start of a deck's ngspice process to the end of its parse, so it grows when the workers fill every core. With eight workers the ngspice processes share the cores with the main tclsh, which reads and parses every log. The noise fits take most of the table part.
 
 ## Known weaknesses
 
