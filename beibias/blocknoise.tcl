@@ -343,16 +343,7 @@ proc beibias::blocknoise::verdict {passed name misses} {
 
 # Misses of this check in the pending list, by group name.
 proc beibias::blocknoise::listed_misses {pending} {
-    if {![file exists $pending]} {
-        error "no pending list at $pending"
-    }
-    set misses {}
-    foreach line [split [beibias::read_file $pending] \n] {
-        if {[regexp {^misses:block_noise/(\S+)} $line -> name]} {
-            lappend misses $name
-        }
-    }
-    return $misses
+    return [beibias::listed_misses $pending block_noise]
 }
 
 # SIMULATION

@@ -89,6 +89,20 @@ proc beibias::read_file {path} {
     return $text
 }
 
+# Case names listed under misses:SUITE/ in the pending list.
+proc beibias::listed_misses {pending suite} {
+    if {![file exists $pending]} {
+        error "no pending list at $pending"
+    }
+    set misses {}
+    foreach line [split [read_file $pending] \n] {
+        if {[regexp "^misses:$suite/(\\S+)" $line -> name]} {
+            lappend misses $name
+        }
+    }
+    return $misses
+}
+
 # A number that can enter a sum: no NaN, no infinity, no overflow.
 proc beibias::finite {value} {
     if {![string is double -strict $value]} {

@@ -278,16 +278,7 @@ proc beibias::predict::compare {prediction simulation} {
 
 # Misses of this check listed in the pending list, by case name.
 proc beibias::predict::listed_misses {pending} {
-    if {![file exists $pending]} {
-        error "no pending list at $pending"
-    }
-    set misses {}
-    foreach line [split [beibias::read_file $pending] \n] {
-        if {[regexp {^misses:noise_devices/(\S+)} $line -> name]} {
-            lappend misses $name
-        }
-    }
-    return $misses
+    return [beibias::listed_misses $pending noise_devices]
 }
 
 # Runs every case of a folder against its direct .noise run and writes the

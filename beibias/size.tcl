@@ -31,7 +31,8 @@ proc beibias::size::clamp_drain {vds} {
 
 # Table values of a device at a drain voltage and current. A drain voltage
 # below the tables' least is looked up at the least, since the lowest block
-# still describes a stack whose upper fingers are in triode.
+# still describes a stack whose upper fingers are in triode, and one above
+# the greatest at the greatest.
 proc beibias::size::at_current {model state device vds current} {
     if {![beibias::finite $current] || $current <= 0} {
         error "[dict get $device name]: current '$current' is not positive"

@@ -14,7 +14,7 @@ Each sweep deck covers one device, process corner, temperature, drain voltage an
 | geometry | W 1 µm, L 0.13, 0.25, 0.5, 1, 2, 4, 8, 10 µm | leaf finger (NMOS 2 × 5 µm, PMOS 1 × 10 µm) in series stacks of 1, 2, 3, 4, 5, 8, 12 and 16, and for NMOS also 24 and 32 |
 | VDS | 0.1, 0.2, 0.3, 0.4, 0.6, 1.0, 1.32 V, VSB 0 V | the same, across the whole stack |
 
-This makes 1680 general and 1890 unit decks. The drains of 0.1 and 1.32 V hold the block's diodes (core_nmos_diode runs at 0.17 V) and the copies near the supply, and 0.3 and 0.4 V the knee of the outputs and the bias-line diode, across which a straight line from 0.2 to 0.6 V put the sizing model's output current 2.9 % low at 0.48 V (tt, 27 °C). NMOS stacks of 24 and 32 hold the CTAT sink. PMOS stacks of 24 and 32 are left out: at 0.1 and 0.2 V the noise fit follows none of their rows, and the block has no PMOS stack that long. Every stack finger has its bulk on the bottom source, as in the layout, so the upper fingers run with a raised source (design review, finding R3).
+This makes 1680 general and 1890 unit decks. The drains of 0.1 and 1.32 V hold the block's diodes (core_nmos_diode runs at 0.17 V) and the copies near the supply, and 0.3 and 0.4 V the knee of the outputs and the bias-line diode, across which a straight line from 0.2 to 0.6 V put the sizing model's output current 2.9 % low at 0.48 V (tt, 27 °C, the model run on both grids in a short run outside CI). NMOS stacks of 24 and 32 hold the CTAT sink. PMOS stacks of 24 and 32 are left out: at 0.1 and 0.2 V the noise fit follows none of their rows, and the block has no PMOS stack that long. Every stack finger has its bulk on the bottom source, as in the layout, so the upper fingers run with a raised source (design review, finding R3).
 
 The temperature is set by `.temp` in the deck, and no deck resets. The parser also reads every "Doing analysis at TEMP" line of the log and fails a run that simulated at another temperature, because ngspice-45 drops a temperature set before a reset.
 
