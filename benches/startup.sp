@@ -1,0 +1,110 @@
+bias100n start-up bench
+* RAMP CASE
+xramp vdd 0 ramp1 ramp2 ramp3 ramp4 ramp5 ramp6 ramp7 ramp8 bias100n
+
+* FORCED CASE
+xforced vdd 0 forced1 forced2 forced3 forced4 forced5 forced6 forced7 forced8 bias100n
+
+* SUPPLY
+vdd vdd 0 pwl(0 0 10u {vdd})
+
+* ZERO-CURRENT STATE
+* Bench switches hold both loops off until 200 us, while the supply ramps and
+* the rest of the block settles. An .ic cannot serve, because the initial op
+* at the cold slow corners falls back to a transient op that drops it.
+sforce_g1 xforced.g1 vdd release 0 force
+sforce_d4 xforced.d4 vdd release 0 force
+sforce_n1 xforced.n1 0 release 0 force
+sforce_d3 xforced.d3 0 release 0 force
+sforce_g3 xforced.g3 0 release 0 force
+vrelease release 0 pwl(0 1 200u 1 200.01u 0)
+.model force sw vt=0.5 vh=0.1 ron=100 roff=1e15
+
+* OUTPUT LOADS
+* Held at vout, or at the supply while the ramp is below it.
+bhold hold 0 v = min({vout}, v(vdd))
+vramp1 ramp1 hold 0
+vramp2 ramp2 hold 0
+vramp3 ramp3 hold 0
+vramp4 ramp4 hold 0
+vramp5 ramp5 hold 0
+vramp6 ramp6 hold 0
+vramp7 ramp7 hold 0
+vramp8 ramp8 hold 0
+vforced1 forced1 hold 0
+vforced2 forced2 hold 0
+vforced3 forced3 hold 0
+vforced4 forced4 hold 0
+vforced5 forced5 hold 0
+vforced6 forced6 hold 0
+vforced7 forced7 hold 0
+vforced8 forced8 hold 0
+
+.control
+set num_threads=1
+
+* TRANSIENT
+* A maximum step of 1 us stops with "timestep too small" at g1 during the
+* ramp, so the step is held to 0.1 us.
+tran 0.1u 1m 0 0.1u
+
+let last = length(time) - 1
+let index = vector(length(time))
+let release = 200u
+let band = 0.05
+let tolerance = 0.01
+
+* FORCED NETS AT RELEASE
+let before = vecmax((time lt release) * index)
+let supply = v(vdd)
+let high = supply[before]
+let g1 = v(xforced.g1)
+let d4 = v(xforced.d4)
+let n1 = v(xforced.n1)
+let d3 = v(xforced.d3)
+let g3 = v(xforced.g3)
+let miss_g1 = abs(g1[before] - high)
+let miss_d4 = abs(d4[before] - high)
+let miss_n1 = abs(n1[before])
+let miss_d3 = abs(d3[before])
+let miss_g3 = abs(g3[before])
+let failed = (miss_g1 gt tolerance) + (miss_d4 gt tolerance) + (miss_n1 gt tolerance)
+let failed = failed + (miss_d3 gt tolerance) + (miss_g3 gt tolerance)
+let taken = failed eq 0
+echo forced nets at release: g1 $&miss_g1 d4 $&miss_d4 n1 $&miss_n1 d3 $&miss_d3 g3 $&miss_g3 V from their forced values
+
+* SETTLING AND FINAL CURRENT
+* Settling is counted from the start of the ramp and from the release. It
+* ends at the band crossing after the last point outside 5 % of the final
+* current, interpolated between the two points around it.
+foreach case ramp forced
+  strcmp other $case ramp
+  if $other eq 0
+    let start = 0
+    let valid = 1
+  else
+    let start = release
+    let valid = taken
+  end
+  foreach output 1 2 3 4 5 6 7 8
+    let current = i(v$case$output)
+    let final = current[last]
+    let deviation = abs(current - final)
+    let limit = band * abs(final)
+    let outside = (deviation gt limit) * (time ge start)
+    let worst = vecmax(outside * index)
+    let settle = 0
+    if outside[worst] gt 0
+      let after = worst + 1
+      let early = deviation[worst]
+      let late = deviation[after]
+      let fraction = (early - limit) / (early - late)
+      let settle = (time[worst] + fraction * (time[after] - time[worst]) - start) * 1e6
+    end
+    let iout = valid * final * 1e9
+    echo settle_us = $&settle
+    echo iout_final_na = $&iout
+  end
+end
+.endc
+.end
