@@ -139,7 +139,7 @@ proc beibias::predict::device {case {spots {}} {band {}}} {
     set corner_hz [expr {pow($flicker / $white, 1.0 / $alpha)}]
 
     set result [dict create kind $kind w $w l $l stack $stack idw $idw id $current \
-        vgs [dict get $values vgs] gm_id [dict get $values gm_id] gm $gm gamma $gamma \
+        vgs_table [dict get $values vgs] gm_id [dict get $values gm_id] gm $gm gamma $gamma \
         alpha $alpha flicker_area [dict get $values flicker] gate_area $area \
         white $white flicker_1hz $flicker corner_hz $corner_hz fit_hz [dict get $values fit_hz]]
     set densities {}
@@ -159,20 +159,40 @@ proc beibias::predict::device {case {spots {}} {band {}}} {
 # 0 V meter that a CCVS senses, as in the sweeps.
 proc beibias::predict::deck {name case prediction} {
     variable points_per_decade
-    variable search_steps
     variable band
+    lassign $band low high
+    set last [expr {round($points_per_decade * log10($high / $low))}]
+
+    set lines [biased_device "noise check $name" $case $prediction]
+    lappend lines \
+        "noise v(sense) vg dec $points_per_decade $low $high" \
+        "let total = onoise_total" \
+        "echo total = \$&total" \
+        "setplot previous" \
+        "let spot_low = onoise_spectrum\[0\]" \
+        "let spot_high = onoise_spectrum\[$last\]" \
+        "let frequency_low = frequency\[0\]" \
+        "let frequency_high = frequency\[$last\]" \
+        "let points = length(frequency)" \
+        "echo spot_low = \$&spot_low" \
+        "echo spot_high = \$&spot_high" \
+        "echo frequency_low = \$&frequency_low" \
+        "echo frequency_high = \$&frequency_high" \
+        "echo points = \$&points" \
+        ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Title, corner, device and the control lines up to the op at the found gate.
+proc beibias::predict::biased_device {title case prediction} {
+    variable search_steps
     dict with case {}
     set sign [beibias::sweep::polarity $device]
     set drain [format %.6g [expr {$sign * $vds}]]
     set current [format %.9g [dict get $prediction id]]
-    set w [dict get $prediction w]
-    set l [dict get $prediction l]
-    set stack [dict get $prediction stack]
-    lassign $band low high
-    set last [expr {round($points_per_decade * log10($high / $low))}]
-
-    set lines [list "noise check $name" [beibias::kit::mos_corner $corner] ".temp $temp"]
-    lappend lines {*}[beibias::sweep::circuit $device $drain $w $l $stack]
+    set lines [list $title [beibias::kit::mos_corner $corner] ".temp $temp"]
+    lappend lines {*}[beibias::sweep::circuit $device $drain \
+        [dict get $prediction w] [dict get $prediction l] [dict get $prediction stack]]
     lappend lines ".control" "set num_threads=1"
     lappend lines \
         "set low = $beibias::sweep::gate_low" \
@@ -196,23 +216,17 @@ proc beibias::predict::deck {name case prediction} {
         "let current = $sign * i(vmeter)" \
         "let vgs = $sign * v(g)" \
         "echo id = \$&current" \
-        "echo vgs = \$&vgs" \
-        "noise v(sense) vg dec $points_per_decade $low $high" \
-        "let total = onoise_total" \
-        "echo total = \$&total" \
-        "setplot previous" \
-        "let spot_low = onoise_spectrum\[0\]" \
-        "let spot_high = onoise_spectrum\[$last\]" \
-        "let frequency_low = frequency\[0\]" \
-        "let frequency_high = frequency\[$last\]" \
-        "let points = length(frequency)" \
-        "echo spot_low = \$&spot_low" \
-        "echo spot_high = \$&spot_high" \
-        "echo frequency_low = \$&frequency_low" \
-        "echo frequency_high = \$&frequency_high" \
-        "echo points = \$&points" \
-        ".endc" ".end"
-    return [join $lines \n]\n
+        "echo vgs = \$&vgs"
+    return $lines
+}
+
+# A search that ends at a rail has not reached the current, so its gate
+# voltage is refused.
+proc beibias::predict::reached {name prediction figures} {
+    set target [dict get $prediction id]
+    if {abs([dict get $figures id] / $target - 1.0) > 1e-4} {
+        error "case $name: the gate search reached [dict get $figures id] A, not $target A"
+    }
 }
 
 # The simulated figures, once the run's bias and frequencies are checked.
@@ -220,10 +234,7 @@ proc beibias::predict::simulated {name prediction figures} {
     variable band
     variable points_per_decade
     lassign $band low high
-    set target [dict get $prediction id]
-    if {abs([dict get $figures id] / $target - 1.0) > 1e-4} {
-        error "case $name: the gate search reached [dict get $figures id] A, not $target A"
-    }
+    reached $name $prediction $figures
     foreach {key value} [list frequency_low $low frequency_high $high] {
         if {abs([dict get $figures $key] / $value - 1.0) > 1e-6} {
             error "case $name: the noise run has $key [dict get $figures $key] Hz, not $value Hz"
@@ -236,6 +247,25 @@ proc beibias::predict::simulated {name prediction figures} {
     return [dict create vgs [dict get $figures vgs] \
         spots [list $low [dict get $figures spot_low] $high [dict get $figures spot_high]] \
         rms [dict get $figures total]]
+}
+
+# GATE VOLTAGE
+# The general tables hold W 1 um only, and at the same ID/W the gate voltage
+# of another width can differ by tens of mV (narrow-width effect). The gate
+# voltage of the device asked for is therefore found by op of that device,
+# with the same search as the direct noise run.
+proc beibias::predict::gate {name case prediction folder} {
+    variable search_steps
+    check_case $case
+    beibias::spice::under_build $folder
+    file mkdir $folder
+    set deck [file join $folder $name.sp]
+    set channel [open $deck w]
+    puts $channel [join [concat [biased_device "gate $name" $case $prediction] .endc .end] \n]
+    close $channel
+    set figures [beibias::spice::run $deck [file join $folder $name] {id vgs} [expr {$search_steps + 1}]]
+    reached $name $prediction $figures
+    return [dict get $figures vgs]
 }
 
 # CHECK

@@ -87,13 +87,17 @@ proc beibias::spice::prepare {job} {
     if {![file exists $deck]} {
         error "deck $deck is missing"
     }
-    if {[lindex [file split $folder] 0] ne "build" || [llength [file split $folder]] < 2} {
-        error "run folder $folder is not under build/"
-    }
+    under_build $folder
     file delete -force $folder
     file mkdir $folder
     file copy -force $deck [file join $folder [file tail $deck]]
     file copy -force [beibias::kit::spiceinit] [file join $folder .spiceinit]
+}
+
+proc beibias::spice::under_build {folder} {
+    if {[lindex [file split $folder] 0] ne "build" || [llength [file split $folder]] < 2} {
+        error "run folder $folder is not under build/"
+    }
 }
 
 proc beibias::spice::start {index} {

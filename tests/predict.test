@@ -94,6 +94,50 @@ test gm-id-below-least {a gm/ID below the top of the table fails} -body {
     beibias::predict::device {device sg13_lv_pmos corner tt temp 27 vds 0.5 stack 3 gm_id 1}
 } -returnCodes error -match glob -result {lookup outside the table in sg13_lv_pmos tt 27 C, stack 3, vds 0.5: gm/ID 1* is below the least gm/ID * at the top of the table}
 
+# GATE VOLTAGE
+# The printed gate voltage of a wide device against a dc sweep of that
+# device, and the table's against a 1 um device at the same ID/W, which
+# sits 25.6 mV higher here.
+set wide {device sg13_lv_nmos corner sf temp 27 vds 0.615 w 6.451 l 1.374 id 1.392e-07}
+set swept [beibias::spice::run tests/cases/predict/wide_nmos_sweep.sp [file join $folder sweep] \
+    {vgs_wide vgs_unit}]
+
+proc printed {words} {
+    set figures {}
+    foreach line [split [exec [info nameofexecutable] beibias/beibias predict {*}$words] \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> key value]} {
+            dict set figures $key $value
+        }
+    }
+    return $figures
+}
+
+test gate-wide {the printed vgs of W 6.451 um within 1 mV of its sweep} -body {
+    set figures [printed $wide]
+    expr {abs([dict get $figures vgs] - [dict get $swept vgs_wide]) <= 1e-3}
+} -result 1
+
+test gate-table {the printed vgs_table within 2 mV of the 1 um device at the same ID/W} -body {
+    set figures [printed $wide]
+    list [expr {abs([dict get $figures vgs_table] - [dict get $swept vgs_unit]) <= 2e-3}] \
+        [expr {[dict get $figures vgs_table] - [dict get $figures vgs] > 0.02}]
+} -result {1 1}
+
+test gate-unreached {a current that the gate search cannot reach fails} -body {
+    set prediction [dict create w 6.451 l 1.374 stack 1 id 1e-2]
+    beibias::predict::gate wide $wide $prediction $folder/gate
+} -returnCodes error -match glob -result {case wide: the gate search reached * A, not 1e-2 A}
+
+test gate-garbled {a garbled case fails before any run} -body {
+    set prediction [beibias::predict::device $wide]
+    beibias::predict::gate wide [dict replace $wide vds 0.6V] $prediction $folder/gate
+} -returnCodes error -result {vds must be a positive number, not '0.6V'}
+
+test gate-folder {a run folder outside build/ fails} -body {
+    set prediction [beibias::predict::device $wide]
+    beibias::predict::gate wide $wide $prediction /tmp/gate
+} -returnCodes error -result {run folder /tmp/gate is not under build/}
+
 # CASES
 test case-files {every case file reads} -body {
     set paths [glob -directory $cases *.case]

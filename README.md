@@ -19,7 +19,7 @@ The tool runs in tclsh 8.6 with tcllib, and its layout part in Magic's Tcl shell
 
 `tclsh beibias/beibias lookup KIND DEVICE CORNER TEMP VDS GEOMETRY IDW` prints one table entry, for example `lookup unit sg13_lv_pmos tt 27 0.6 4 1e-7` for a stack of four PMOS leaf fingers at 100 nA. `tclsh beibias/beibias tables --workers N` builds the tables on N cores rather than all.
 
-`tclsh beibias/beibias predict KEY VALUE ...` predicts the drain-current noise of one device, for example `predict device sg13_lv_nmos corner tt temp 27 vds 0.6 w 2 l 0.7 id 100e-9`, or of a stack of leaf fingers counted as one device (`stack 3` in place of `w` and `l`, and `gm_id 8` in place of `id` where the bias is given by gm/ID). It prints the looked-up values, the spot noise at 1 Hz and 10 kHz in A/√Hz and the rms noise from 1 Hz to 10 kHz. The keys `at` and `band` take other spot frequencies and another band, and a case file of tests/cases/noise_devices can stand in for the keys. The noise calculator behind it is beibias/noise.tcl, written from the equations of the Noise Tutorial.
+`tclsh beibias/beibias predict KEY VALUE ...` predicts the drain-current noise of one device, for example `predict device sg13_lv_nmos corner tt temp 27 vds 0.6 w 2 l 0.7 id 100e-9`, or of a stack of leaf fingers counted as one device (`stack 3` in place of `w` and `l`, and `gm_id 8` in place of `id` where the bias is given by gm/ID). It prints the looked-up values, the spot noise at 1 Hz and 10 kHz in A/√Hz and the rms noise from 1 Hz to 10 kHz. `vgs` is the gate voltage of the device asked for at its ID and VDS, found by an ngspice op of that device under build/predict. `vgs_table` is the table's at the same ID/W, which for a device given by W and L is that of a 1 µm device and can be off by tens of mV for other widths (Device tables, Known weaknesses). The keys `at` and `band` take other spot frequencies and another band, and a case file of tests/cases/noise_devices can stand in for the keys. The noise calculator behind it is beibias/noise.tcl, written from the equations of the Noise Tutorial.
 
 `tclsh beibias/beibias netlist [SIZING [NETLIST]]` writes the block's netlist from design/bias100n.sizing to cells/bias100n.spice, the committed copy, which signoff holds equal to the one that `make` writes. `tclsh beibias/beibias spread REPORT [ITEM]` reads the least and greatest output current of signoff's iout item from report.json and fails when their ratio is above 2.3.
 

@@ -19,7 +19,7 @@ A case gives the bias as ID, or as gm/ID. For gm/ID the predictor finds ID/W on 
 
 ## Direct run
 
-Each case gets a deck of its own under build/noise_check, run by one ngspice process with one thread. The device or stack sits as in the sweeps, with source and bulk at 0 V and the drain current through a 0 V meter that a CCVS senses. The deck finds the gate voltage for the predicted current by 60 bisection steps of `op` over −0.3 V to 1.2 V, and the check refuses a run whose current is off by more than 10⁻⁴. `.noise` then runs from 1 Hz to 10 kHz at 20 points a decade. The spot values are the first and last points of the spectrum, and the band value is ngspice's onoise_total, which integrates the points as log-log segments. We integrated the 81 points of a trial deck of the case nmos_tt_weak_short (the same device, bias and sweep) by the same rule in Python and got 6.6134 pA against 6.6129 pA from ngspice.
+Each case gets a deck of its own under build/noise_check, run by one ngspice process with one thread. The device or stack sits as in the sweeps, with source and bulk at 0 V and the drain current through a 0 V meter that a CCVS senses. The deck finds the gate voltage for the predicted current by 60 bisection steps of `op` over −0.3 V to 1.2 V, and the check refuses a run whose current is off by more than 10⁻⁴. `beibias predict` runs the same search, without the noise run, for the `vgs` that it prints. `.noise` then runs from 1 Hz to 10 kHz at 20 points a decade. The spot values are the first and last points of the spectrum, and the band value is ngspice's onoise_total, which integrates the points as log-log segments. We integrated the 81 points of a trial deck of the case nmos_tt_weak_short (the same device, bias and sweep) by the same rule in Python and got 6.6134 pA against 6.6129 pA from ngspice.
 
 ## Judgement
 

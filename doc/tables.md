@@ -92,4 +92,5 @@ The clean-clone CI of commit 5b7f845, with 2340 decks (drains of 0.1, 0.2, 0.6, 
 
 - At the bottom of the tables the fit returns α away from 1. Of 438,505 rows, 5,264 differ from 1 by more than 5 %, 3,507 of them in the unit tables and 1,757 in the general ones, all at 135 pA/µm or less. In a stack the inner-node pole enters the band there. In a single device we have not looked into the cause. The block runs its stacks at about 100 nA/µm, where α is 1.000.
 - The general tables hold W 1 µm only, and a lookup scales the current with W. For a PMOS of W 0.15 µm at L 0.13 µm the predicted noise is 0.64 to 0.74 of a direct run, outside the noise check's factor, because its flicker noise per unit drawn area is higher and, at gm/ID 8, its VSG is 40 mV lower at the same ID/W (doc/noise_check.md). The leaf fingers are 1 µm and 2 µm wide.
+- At the same ID/W the gate voltage moves with W as well. An NMOS of W 6.451 µm and L 1.374 µm at 139.2 nA (sf, 27 °C, VDS 0.615 V) needs 0.1477 V, and a 1 µm device at the same ID/W needs 0.1733 V, both from the dc sweep that `tclsh tests/all.tcl predict.test` runs. The table gives 0.1744 V there. `beibias predict` therefore prints the gate voltage from an op of the device asked for as `vgs`, and the table's as `vgs_table`. The noise prediction of the same device lies within 0.7 % of its direct .noise run (the noise check's deck for this case, run once outside CI).
 - The table set assumes the bulk on the source. The summing sinks of a later design may run with a raised source of their own, which only the unit tables describe, and only inside a stack.
