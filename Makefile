@@ -5,7 +5,7 @@ PROBES := $(basename $(notdir $(wildcard benches/probes/*.sp)))
 TABLES := build/tables/unit/sg13_lv_pmos_tt_27.table
 SIZING := build/size/bias100n.sizing
 
-.PHONY: all leaf tiles size netlist tables check-noise check-trnoise check-block test probes characterise clean
+.PHONY: all leaf tiles size netlist tables check-noise check-trnoise check-block check-startup test probes characterise clean
 
 all: size tiles netlist
 
@@ -45,11 +45,16 @@ check-trnoise:
 check-block:
 	$(BEIBIAS) check-block design/bias100n.sizing
 
+# Final current of the start-up bench's ramp against the dc bench, at tt and ss_wcs_cold.
+check-startup:
+	$(BEIBIAS) check-startup
+
 test: all
 	tclsh tests/all.tcl
 	$(BEIBIAS) check-noise tests/cases/noise_devices
 	$(BEIBIAS) block-noise design/bias100n.sizing
 	$(BEIBIAS) check-block design/bias100n.sizing
+	$(BEIBIAS) check-startup
 	signoff run $(CONFIG)
 	$(BEIBIAS) spread build/signoff/bias100n/report.json iout/schematic
 	$(BEIBIAS) mismatch build/signoff/bias100n/report.json mismatch/schematic

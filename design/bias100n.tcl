@@ -44,5 +44,5 @@ fixed {
     startup_sink      {leaf nmos_finger series 1 parallel 8}
     startup_hold      {leaf cmim_unit series 1 parallel 1}
     startup_pull      {leaf pmos_finger series 1 parallel 1}
-    startup_push      {leaf pmos_finger series 2 parallel 1}
+    startup_push      {leaf pmos_finger series 3 parallel 1}
 }

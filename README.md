@@ -13,7 +13,8 @@ The tool runs in tclsh 8.6 with tcllib, and its layout part in Magic's Tcl shell
 | `make check-noise` | predicts the drain-current noise of every case in tests/cases/noise_devices from the tables and holds it against a direct ngspice .noise run within a factor of 1.3, then does the same for every device of the block against ngspice's breakdown of its output noise, and the whole chain within 1.3 (doc/noise_check.md) |
 | `make check-trnoise` | runs the block in a transient with seeded noise sources of its largest devices' densities, outside CI, and fails when the rms output current is more than 20 % from the .noise figure over 316 Hz to 10 kHz (doc/noise_check.md) |
 | `make check-block` | runs the block's schematic for the headroom of every stack, the phase margin of the VGS/R2 loop with its ringing, the start-up current, the supply branches and the PTAT current against n·UT·ln K / R1 (doc/bias100n.md) |
-| `make test` | builds as `make` and `make tables` do, runs the tcltest suites (tests/all.tcl), the noise checks, the block check, `signoff run signoff/bias100n.toml`, the spread and mismatch checks on its report, the drift check and the comparison of the sizing's predictions with the benches |
+| `make check-startup` | runs the start-up bench and the dc bench at tt, 1.2 V and at ss_wcs_cold, 1.08 V with the outputs at 0.4 V, and fails when the final current of the ramp case is more than 1 % from the dc bench's, output by output (doc/bias100n.md) |
+| `make test` | builds as `make` and `make tables` do, runs the tcltest suites (tests/all.tcl), the noise checks, the block check, the start-up check, `signoff run signoff/bias100n.toml`, the spread and mismatch checks on its report, the drift check and the comparison of the sizing's predictions with the benches |
 | `make probes` | runs the short decks of benches/probes, whose figures the notes in doc/ quote |
 | `make characterise` | runs 300 mismatch samples of the mc bench at tt, outside CI, and fails when their σ exceeds 0.7 % (doc/bias100n.md) |
 
@@ -51,7 +52,7 @@ signoff is the sign-off of the project. It runs the kit's DRC and LVS decks, ext
 | beibias/ | the Tcl package (kit, spice, sweep, tables, noise, predict, netlist, block, blocknoise, trnoise, mismatch, drift, size), its command beibias/beibias and the Magic and KLayout steps under beibias/layout |
 | design/ | the block's design input (design/bias100n.tcl) and, generated from it by `beibias size`, its sizing, report and predicted figures |
 | cells/ | leaf-cell paint scripts and their .mag views (cells/leaf), tile schematics, the tile list, the generated block netlist |
-| benches/ | signoff's dc, line, noise, mc and tempco benches; benches/probes holds the short runs behind figures in the notes |
+| benches/ | signoff's dc, line, noise, mc, tempco and startup benches; benches/probes holds the short runs behind figures in the notes |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | tcltest suites, tests/cases (own inputs), tests/fixtures (taken from elsewhere), tests/faults (patches) |
 | doc/ | design notes and the design review table |
