@@ -5,7 +5,7 @@ PROBES := $(basename $(notdir $(wildcard benches/probes/*.sp)))
 TABLES := build/tables/unit/sg13_lv_pmos_tt_27.table
 SIZING := build/size/bias100n.sizing
 
-.PHONY: all leaf tiles size netlist tables check-noise check-trnoise check-block test probes characterise clean
+.PHONY: all leaf tiles size netlist tables check-noise check-trnoise check-block test probes characterise crossings clean
 
 all: size tiles netlist
 
@@ -64,6 +64,11 @@ probes:
 characterise:
 	signoff sim $(CONFIG) mc --schematic --samples 300 -j 2
 	$(BEIBIAS) mismatch-budget build/signoff/bias100n.sim.mc/spec/values.csv
+
+# The dc bench at every process, resistor and capacitor corner, at both ends of
+# the temperature, supply and output ranges (360 runs), outside CI.
+crossings:
+	$(BEIBIAS) crossings
 
 clean:
 	rm -rf build

@@ -12,6 +12,7 @@ package ifneeded beibias 0.1 [list apply {{dir} {
     source [file join $dir block.tcl]
     source [file join $dir mismatch.tcl]
     source [file join $dir drift.tcl]
+    source [file join $dir crossings.tcl]
     source [file join $dir size.tcl]
     source [file join $dir layout.tcl]
     source [file join $dir layout leaf.tcl]

@@ -16,6 +16,7 @@ The tool runs in tclsh 8.6 with tcllib, and its layout part in Magic's Tcl shell
 | `make test` | builds as `make` and `make tables` do, runs the tcltest suites (tests/all.tcl), the noise checks, the block check, `signoff run signoff/bias100n.toml`, the spread and mismatch checks on its report, the drift check and the comparison of the sizing's predictions with the benches |
 | `make probes` | runs the short decks of benches/probes, whose figures the notes in doc/ quote |
 | `make characterise` | runs 300 mismatch samples of the mc bench at tt, outside CI, and fails when their σ exceeds 0.7 % (doc/bias100n.md) |
+| `make crossings` | runs the dc bench, outside CI, at every process against every resistor and capacitor corner, at −40 and 125 °C, 1.08 and 1.32 V and the outputs at 0.2 and 0.6 V (360 runs), writes build/crossings/crossings.csv and report.md, and fails when an output is outside the 60 to 160 nA of the iout row (doc/bias100n.md) |
 
 `tclsh beibias/beibias lookup KIND DEVICE CORNER TEMP VDS GEOMETRY IDW` prints one table entry, for example `lookup unit sg13_lv_pmos tt 27 0.6 4 1e-7` for a stack of four PMOS leaf fingers at 100 nA. `tclsh beibias/beibias tables --workers N` builds the tables on N cores rather than all.
 
@@ -28,6 +29,8 @@ The tool runs in tclsh 8.6 with tcllib, and its layout part in Magic's Tcl shell
 `tclsh beibias/beibias block-noise [--workers N] [SIZING]` and `check-trnoise [--workers N] [SIZING]` run the block's noise checks on N cores and write build/block_noise/report.md and build/trnoise_check/report.md.
 
 `tclsh beibias/beibias drift REPORT [FIGURE]` reads the drift of output 1 from report.json (spec.drift.schematic), runs the dc bench's supply ramp of the block's netlist at tt at −40, 27 and 125 °C and fails when the box-method drift of those three currents differs from the report's by more than 0.5 %.
+
+`tclsh beibias/beibias crossings [--workers N] [NETLIST]` runs the crossing study of `make crossings` on N cores and on another netlist than cells/bias100n.spice. It writes the table also when a point fails, and then stops with a message that names the worst point.
 
 tests/all.tcl ends with a line "N passed, M failed". A failing case that is listed under misses: in signoff/pending is printed apart and does not fail the run.
 
@@ -48,7 +51,7 @@ signoff is the sign-off of the project. It runs the kit's DRC and LVS decks, ext
 
 | Folder | Contents |
 |---|---|
-| beibias/ | the Tcl package (kit, spice, sweep, tables, noise, predict, netlist, block, blocknoise, trnoise, mismatch, drift, size), its command beibias/beibias and the Magic and KLayout steps under beibias/layout |
+| beibias/ | the Tcl package (kit, spice, sweep, tables, noise, predict, netlist, block, blocknoise, trnoise, mismatch, drift, crossings, size), its command beibias/beibias and the Magic and KLayout steps under beibias/layout |
 | design/ | the block's design input (design/bias100n.tcl) and, generated from it by `beibias size`, its sizing, report and predicted figures |
 | cells/ | leaf-cell paint scripts and their .mag views (cells/leaf), tile schematics, the tile list, the generated block netlist |
 | benches/ | signoff's dc, line, noise, mc and tempco benches; benches/probes holds the short runs behind figures in the notes |
