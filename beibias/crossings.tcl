@@ -119,11 +119,12 @@ proc beibias::crossings::deck {bench netlist point} {
 # RUN TEXT
 # Every iout_na line of one run, in order, and its isupply_na. The figures
 # of beibias::spice keep only the last value of a name, so the lines are
-# counted here.
+# counted here. Blanks are matched as spaces and tabs, because \s would take
+# an empty value from the next line.
 proc beibias::crossings::currents {text} {
     variable outputs
     set values {}
-    foreach {- value} [regexp -all -inline -line {^\s*iout_na\s*=\s*(.*?)\s*$} $text] {
+    foreach {- value} [regexp -all -inline -line {^[ \t]*iout_na[ \t]*=[ \t]*(.*?)[ \t]*$} $text] {
         if {![beibias::finite $value]} {
             error "unparsed output current '$value'"
         }
@@ -132,7 +133,7 @@ proc beibias::crossings::currents {text} {
     if {[llength $values] != $outputs} {
         error "[llength $values] output currents where $outputs belong"
     }
-    set supplies [regexp -all -inline -line {^\s*isupply_na\s*=\s*(.*?)\s*$} $text]
+    set supplies [regexp -all -inline -line {^[ \t]*isupply_na[ \t]*=[ \t]*(.*?)[ \t]*$} $text]
     if {[llength $supplies] != 2} {
         error "[expr {[llength $supplies] / 2}] supply currents where 1 belongs"
     }
