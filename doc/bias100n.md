@@ -245,6 +245,38 @@ The bias line is common to all outputs, so only the two output devices differ, a
 
 `beibias mismatch` (in `make test`) reads the σ of the 40 samples from the item mismatch/schematic of report.json and fails when it is more than 25 % from the formula. A σ from 40 samples has a standard error of 11.3 %, and 25 % is 2.2 of those. On the sizing before `beibias size` the 40 samples gave 0.877 of the formula and the 300 samples 0.981, and on this sizing the 40 samples give 1.036 and the 300 samples 1.019. The outputs are the same stacks of four fingers in both, so the formula is the same.
 
+## Crossing study
+
+The corners of the specification pair each process with one resistor and capacitor corner and one supply. The crossing study runs the dc bench once more, outside CI, at every process (tt, ss, ff, sf, fs) against every resistor and every capacitor corner (typ, bcs, wcs), at −40 and 125 °C, at 1.08 and 1.32 V and with the outputs held at 0.2 and 0.6 V. That is 360 runs, and every output of every run is held to the 60 to 160 nA of the iout row. `make crossings` runs `beibias crossings` (beibias/crossings.tcl), which writes build/crossings/crossings.csv, one line a point and output, and build/crossings/report.md, one row a crossing of process, resistor and capacitor corner. It fails when any output is outside the band and names the worst point.
+
+The figures below are from `tclsh beibias/beibias crossings --workers 3` on commit 36353f8, which ran the 360 decks in 253.5 s on three workers. No output missed the band at any point.
+
+- The capacitor corner moves no output by more than 0.001 %, as expected of a DC bench, so the table gives one row for the three capacitor corners of each process and resistor corner.
+- In every crossing the least output is at −40 °C, 1.08 V and 0.6 V out, and the greatest at 125 °C, 1.32 V and 0.2 V out. The eight outputs of a run agree to the printed digits.
+- The resistor corner sets most of the spread, since both the PTAT current (R1, rhigh) and the CTAT current (R2, rppd) scale with it. Against typ at the same point, wcs lowers the outputs by 12 to 16 % and bcs raises them by 17 to 25 %.
+
+| Process | Resistors | Least output (nA) | Greatest output (nA) | Failing points |
+|---|---|---|---|---|
+| tt | typ | 89.86 | 100.91 | 0 of 24 |
+| tt | bcs | 105.78 | 125.66 | 0 of 24 |
+| tt | wcs | 78.33 | 84.71 | 0 of 24 |
+| ss | typ | 101.09 | 112.84 | 0 of 24 |
+| ss | bcs | 117.95 | 139.79 | 0 of 24 |
+| ss | wcs | 88.76 | 95.04 | 0 of 24 |
+| ff | typ | 79.14 | 89.97 | 0 of 24 |
+| ff | bcs | 93.95 | 112.08 | 0 of 24 |
+| ff | wcs | 68.54 | 75.63 | 0 of 24 |
+| sf | typ | 92.84 | 101.48 | 0 of 24 |
+| sf | bcs | 109.17 | 126.26 | 0 of 24 |
+| sf | wcs | 80.97 | 85.19 | 0 of 24 |
+| fs | typ | 86.73 | 100.20 | 0 of 24 |
+| fs | bcs | 102.21 | 124.76 | 0 of 24 |
+| fs | wcs | 76.22 | 84.20 | 0 of 24 |
+
+The least output of the study is 68.54 nA at ff, wcs, −40 °C, 1.08 V and 0.6 V out, 14.2 % above the lower limit. The greatest is 139.79 nA at ss, bcs, 125 °C, 1.32 V and 0.2 V out, 12.6 % below the upper limit. The worst point, the one nearest a limit as a ratio, is the least one, at 1.142 times the lower limit, while the upper limit is 1.145 times the greatest.
+
+Note that the ends of the temperature range do not bound the output at ff with wcs resistors. There the current falls from 68.5 nA at −40 °C to 66.5 nA at 27 °C and rises to 74.1 nA at 125 °C (Predicted against simulated, above), so the least output found so far is at 27 °C and outside this study. signoff's iout row holds that point at the ff_wcs_hot corner, which also runs 0, 27 and 85 °C, and the capacitor corner does not change it.
+
 ## Simulation notes
 
 - op does not converge at the cold slow corners: Newton, gmin stepping and source stepping fail, and ngspice's transient op of 10 µs ends before the block has started. The dc and line benches and our own op runs therefore take the operating point at the end of a dc sweep of the supply from 0 V. While the sweep is below vout, each output is held at the supply by a behavioural source in the bench, so that no output drain is forward biased into its well. No bench sets a .nodeset or an .ic. The sweep's first point, at 0 V, is itself found only by ngspice's transient fallback at the cold slow corners (the same happens with the supply source set to 0 V), and signoff notes this for the dc and line benches; every later point is a Newton solution from the one before.
