@@ -47,21 +47,6 @@ proc beibias::startup::figures {text} {
     return $result
 }
 
-# Output currents of the dc bench, in nA.
-proc beibias::startup::dc_currents {text} {
-    set currents {}
-    foreach {- value} [regexp -all -inline -line {^\s*iout_na\s*=\s*(.*?)\s*$} $text] {
-        if {![beibias::finite $value]} {
-            error "dc bench: unparsed value '$value' for iout_na"
-        }
-        lappend currents $value
-    }
-    if {[llength $currents] != $beibias::netlist::outputs} {
-        error "dc bench: [llength $currents] values of iout_na where $beibias::netlist::outputs belong"
-    }
-    return $currents
-}
-
 # FINAL CURRENT AGAINST THE DC BENCH
 # The worst ratio of ramp-case final current to dc bench current, as a list
 # of ratio and output number.
@@ -89,27 +74,6 @@ proc beibias::startup::agrees {ratio} {
     return [expr {abs($ratio - 1) <= $tolerance}]
 }
 
-# DECKS
-# A bench of signoff's form with the kit's corner lines, the netlist, the
-# temperature and the parameters that signoff would supply.
-proc beibias::startup::deck {bench netlist corner vdd vout} {
-    if {![file exists $bench]} {
-        error "bench $bench is missing"
-    }
-    if {![file exists $netlist]} {
-        error "netlist $netlist is missing"
-    }
-    set lines [split [beibias::read_file $bench] \n]
-    set header [list [lindex $lines 0] \
-        [beibias::kit::mos_corner [dict get $corner process]] \
-        ".lib cornerRES.lib res_[dict get $corner res]" \
-        ".lib cornerCAP.lib cap_[dict get $corner cap]" \
-        ".temp [dict get $corner temp]" \
-        ".param vdd=$vdd" ".param vout=$vout" \
-        ".include [file normalize $netlist]"]
-    return "[join [concat $header [lrange $lines 1 end]] \n]"
-}
-
 proc beibias::startup::check {netlist limits folder {workers 0}} {
     variable points
     variable vout
@@ -131,8 +95,9 @@ proc beibias::startup::check {netlist limits folder {workers 0}} {
     foreach name $points {
         set corner [dict get $chosen $name]
         foreach {kind bench} [list startup $startup_bench dc $dc_bench] {
+            set point [dict merge [dict filter $corner key process res cap temp vdd] [list vout $vout]]
             set deck [beibias::block::write_deck [file join $folder decks ${kind}_$name.sp] \
-                [deck $bench $netlist $corner [dict get $corner vdd] $vout]]
+                [beibias::crossings::deck $bench $netlist $point]]
             lappend jobs [dict create deck $deck folder [file join $folder ${kind}_$name] \
                 then [list apply {{text} {return $text}}]]
         }
@@ -141,7 +106,7 @@ proc beibias::startup::check {netlist limits folder {workers 0}} {
     set rows {}
     foreach name $points {
         set startup [figures [dict get [lindex $results 0] result]]
-        set dc [dc_currents [dict get [lindex $results 1] result]]
+        set dc [dict get [beibias::crossings::currents [dict get [lindex $results 1] result]] outputs]
         set results [lrange $results 2 end]
         set final [lmap pair [dict get $startup ramp] {lindex $pair 1}]
         lassign [worst_ratio $final $dc] ratio output

@@ -39,9 +39,10 @@ describes, and both were entered because they held for the plan.
      - R_f and C_f are sized from a large-signal run at ss_wcs_cold and
        ff_wcs_hot at 1.08 V and the lowest current. C_f of about 3 pF with R_f
        of about 5 MΩ settles in 176 µs and 135 µs at those corners.
-     - The start-up bench in both cases at ss_wcs_cold and ff_wcs_hot at
-       1.08 V on the schematic. It comes with the start-up bench, not built
-       yet.
+     - Built: signoff's startup bench runs both cases at every corner and
+       supply on the schematic. With R_f of 76 segments and 20 cmim units the
+       outputs settle within 325 µs at ss_wcs_cold, 1.08 V and 199 µs at
+       ff_wcs_hot, 1.08 V, against 500 µs (doc/bias100n.md).
    * - R3
      - The outputs are series stacks of 20 to 40 µm, beyond the 10 µm end of
        the table, and their upper fingers run at low VDS with a raised source,
@@ -99,8 +100,11 @@ describes, and both were entered because they held for the plan.
      - The forced nets are labelled on metal in the top cell. The bench reads
        each forced net at t = 0, prints iout_final_na as 0 where the force did
        not take, and voids the run on any ngspice warning about an .ic.
-     - The start-up fault must fail spec:startup_current at tt from the forced
-       case. This comes with the start-up bench and its fault, not built yet.
+     - Built on the schematic with bench switches in place of .ic (L1). The
+       bench reads the five forced nets just before the release and prints
+       the forced case's final currents as 0 where one is more than 10 mV
+       from its forced value. The opened branch is caught at the cold corners
+       (C2), not at tt. Labels in the top cell come with the layout.
    * - R7
      - When the table builder and the predictor share the gate-area term, a
        W/L patch there divides in one place and multiplies in the other, and
@@ -222,11 +226,12 @@ describes, and both were entered because they held for the plan.
      - High
      - The forced case forces all five loop nets, labelled in the top cell,
        and the fault is judged at ss_wcs_cold and ss_bcs_cold.
-     - The start-up bench and the start-up fault, not built yet. A copy of
-       the CTAT current into n1 (core_ctat_copy) makes the state with the
-       loop on and the core off start the core. In short runs of the
-       schematic outside CI, forced starts of the core's nets alone reached
-       the operating point at every corner tried.
+     - Built: the bench forces all five nets, and the startup_open fault
+       fails spec:startup_current. With the branch opened, both cases stay
+       below 0.0001 nA at ss_wcs_cold and ss_bcs_cold at every supply
+       (``signoff sim`` of the patched copy). A copy of the CTAT current into
+       n1 (core_ctat_copy) makes the state with the loop on and the core off
+       start the core.
    * - C3
      - A start-up that injects into n1 cannot start the block when cold,
        because the cascode's gate sits on d3, which is at 0 V while the CTAT
@@ -236,8 +241,8 @@ describes, and both were entered because they held for the plan.
      - Built in the netlist: startup_pull pulls g1 into n1 and startup_push
        charges d3 while the bias line is off. ``make check-block`` holds
        their current at the operating point, with the sink's, to at most
-       1 nA at 125 °C at both ff corners (at most 120 pA). The starts from the
-       forced state come with the start-up bench, not built yet.
+       1 nA at 125 °C at both ff corners (at most 120 pA). The forced case of
+       the start-up bench starts the block at every corner and supply.
    * - C4
      - The probe's core draws 203.7 nA at tt, and a bias-line diode at the
        full output current adds about 97 nA, beyond the 285 nA budget.
@@ -249,3 +254,13 @@ describes, and both were entered because they held for the plan.
        carries 0.4 of an output current. The branch list in doc/bias100n.md
        sums to 265.7 nA at tt, and signoff's supply/schematic item runs all
        seven corners (at most 353.3 nA).
+   * - L1
+     - With .ic on the five loop nets, op fails at ss_wcs_cold and
+       ss_bcs_cold at 1.08 V, and ngspice's transient op drops the .ic
+       values, so the forced case starts at the operating point there.
+     - High
+     - Switches of the bench hold the five nets while the supply ramps and
+       open at 200 µs. The bench reads the nets just before the release.
+     - Built in benches/startup.sp. The forced nets sit within 0.31 mV of
+       their forced values at release at every corner and supply, and the
+       forced case settles within 320 µs of the release.

@@ -141,16 +141,4 @@ test startup-ratio-count {unequal counts fail} -body {
     beibias::startup::worst_ratio {100 100} {100}
 } -returnCodes error -result {2 final currents against 1 dc currents}
 
-test startup-dc-garbled {a garbled dc current fails} -body {
-    beibias::startup::dc_currents [join [concat [lrepeat 7 "iout_na = 91.9"] {"iout_na = abc"}] \n]
-} -returnCodes error -result {dc bench: unparsed value 'abc' for iout_na}
-
-test startup-dc-missing {seven dc currents fail} -body {
-    beibias::startup::dc_currents [join [lrepeat 7 "iout_na = 91.9"] \n]
-} -returnCodes error -result {dc bench: 7 values of iout_na where 8 belong}
-
-test startup-deck-missing {a missing bench fails} -body {
-    beibias::startup::deck benches/none.sp cells/bias100n.spice {process tt res typ cap typ temp 27} 1.2 0.4
-} -returnCodes error -result {bench benches/none.sp is missing}
-
 cleanupTests

@@ -48,7 +48,9 @@ We tried three other senses first, each in a short run of the schematic:
 - A copy of g1 against a CTAT sink, which cost 18 nA of supply at tt.
 - A copy of g1 against a leaking sink. The core's own leakage in the zero-current state made the copy win at −40 °C, and at ff and 125 °C the sink's leakage (27 nA a finger) made it lose at the operating point.
 
-The current that the start-up branch puts into the loops at 125 °C is at most 120 pA (ff_wcs_hot, `make check-block`). The starts from the forced zero-current state and from a 10 µs ramp reach the operating point at every corner tried, but at −40 °C some take more than 400 µs. Settling to 5 % within 500 µs is left for the start-up bench.
+The current that the start-up branch puts into the loops at 125 °C is at most 120 pA (ff_wcs_hot, `make check-block`).
+
+startup_push is three fingers in series. With two, the push drove d3 to about 1 V in the forced case at fs, 1.32 V. The stack then pulled d3 well below its operating point, the VGS/R2 loop went off while the core ran on, and d3 recovered only on the current of ctat_core_copy into its 6 pF, so the outputs needed 484 µs after the release to settle. Three fingers settle there in 215 µs and four in 207 µs, but four slow the ramp case to 239 µs (short runs of that deck outside CI).
 
 ### Compensation
 
@@ -125,6 +127,27 @@ The tempco bench sweeps the temperature at tt in steps of 1 K, from 27 °C up to
 | drift from the three currents | 611.4 ppm/K |
 
 The swept figure is from `signoff sim signoff/bias100n.toml tempco --schematic --corner tt` on this sizing (611.428 ppm/K), and the three currents from `beibias::drift::currents` on its netlist, which runs the dc bench's supply ramp at each temperature. The two values agree within 0.01 %, so the least and greatest currents of the sweep lie at −40 and 125 °C. The sizing before `beibias size` gave 744.0 ppm/K. The drift is a stretch row without a limit. `make test` runs `beibias drift` on the report of signoff's run and fails when the two values differ by more than 0.5 %.
+
+### Start-up bench
+
+The startup bench (benches/startup.sp) holds two copies of the block on one supply, which ramps from 0 V to vdd in 10 µs, with every output held as in the dc bench. The first copy is the ramp case. In the second, switches of the bench hold g1 and d4 at vdd and n1, d3 and g3 at 0 V until 200 µs, and then open. The bench reads the five nets just before the release, and where one is more than 10 mV from its forced value it prints that case's final currents as 0. The transient runs to 1 ms with a step of at most 0.1 µs. settle_us is the time after which an output stays within 5 % of its current at 1 ms, counted from the start of the ramp or from the release, with the band crossing interpolated between the two points around it. At ss_wcs_cold, 1.08 V a run to 3 ms moved no output by more than 0.001 % after 1 ms.
+
+From `signoff sim signoff/bias100n.toml startup --schematic -j 7` on this sizing (5 min 21 s), the worst of the three supplies and eight outputs at each corner:
+
+| Corner | Ramp case settling (µs) | Forced case settling (µs) | Least final current (nA) |
+|---|---|---|---|
+| tt | 234.8 | 207.4 | 91.15 |
+| ss_wcs_cold | 325.4 | 319.6 | 88.23 |
+| ff_bcs_hot | 137.0 | 143.0 | 109.92 |
+| ff_wcs_hot | 199.5 | 153.6 | 74.16 |
+| ss_bcs_cold | 228.8 | 221.7 | 117.61 |
+| sf | 228.6 | 209.7 | 93.51 |
+| fs | 239.9 | 214.7 | 88.24 |
+
+- The slowest start is at ss_wcs_cold, 1.08 V, 325 µs against the row's 500 µs. At every corner the slowest supply is the lowest, except at ff_bcs_hot.
+- The forced nets were within 0.31 mV of their forced values at the release at every corner and supply, and the two cases end within 0.002 % of each other.
+- With the start-up branch opened (tests/faults/startup_open.patch), both cases stay below 0.0001 nA at ss_wcs_cold and ss_bcs_cold at every supply, so signoff's startup_open fault fails the startup_current item there. At 27 °C and 125 °C the block starts without the branch, as in finding C2.
+- `make check-startup` holds the ramp case's final currents against the dc bench at tt, 1.2 V and at ss_wcs_cold, 1.08 V, with the outputs at 0.4 V, within 1 %.`beibias check-startup --workers 2` on this sizing gave ratios of 0.99997 at tt and 0.99998 at ss_wcs_cold (142 s). With the push of two fingers the dc bench ended at 88.877 nA at ss_wcs_cold against 88.231 nA of the ramp, a ratio of 0.9927, although the push is off at the operating point and the transient did not move. This is the step dependence of the dc bench's end point at the cold slow corners (Simulation notes).
 
 ## Sizing
 
@@ -249,7 +272,7 @@ The bias line is common to all outputs, so only the two output devices differ, a
 
 The corners of the specification pair each process with one resistor and capacitor corner and one supply. The crossing study runs the dc bench once more, outside CI, at every process (tt, ss, ff, sf, fs) against every resistor and every capacitor corner (typ, bcs, wcs), at −40 and 125 °C, at 1.08 and 1.32 V and with the outputs held at 0.2 and 0.6 V. That is 360 runs, and every output of every run is held to the 60 to 160 nA of the iout row. `make crossings` runs `beibias crossings` (beibias/crossings.tcl), which writes build/crossings/crossings.csv, one line a point and output, and build/crossings/report.md, one row a crossing of process, resistor and capacitor corner. It fails when any output is outside the band and names the worst point.
 
-The figures below are from `tclsh beibias/beibias crossings --workers 3` on commit 36353f8, which ran the 360 decks in 253.5 s on three workers. No output missed the band at any point.
+The figures below are from `tclsh beibias/beibias crossings --workers 6` on the sizing with the start-up push of three fingers, which ran the 360 decks in 506 s on six workers of a loaded machine. No output missed the band at any point. The first run, on commit 36353f8 with the push of two fingers, gave the same verdict. Its least currents at −40 °C differed from these by up to 0.9 % at four crossings, although the push is off at the operating point, which is the step dependence of the dc bench's end point at the cold corners (Simulation notes).
 
 - The capacitor corner moves no output by more than 0.001 %, as expected of a DC bench, so the table gives one row for the three capacitor corners of each process and resistor corner.
 - In every crossing the least output is at −40 °C, 1.08 V and 0.6 V out, and the greatest at 125 °C, 1.32 V and 0.2 V out. The eight outputs of a run agree to the printed digits.
@@ -257,21 +280,21 @@ The figures below are from `tclsh beibias/beibias crossings --workers 3` on comm
 
 | Process | Resistors | Least output (nA) | Greatest output (nA) | Failing points |
 |---|---|---|---|---|
-| tt | typ | 89.86 | 100.91 | 0 of 24 |
-| tt | bcs | 105.78 | 125.66 | 0 of 24 |
+| tt | typ | 89.86 | 100.90 | 0 of 24 |
+| tt | bcs | 106.33 | 125.65 | 0 of 24 |
 | tt | wcs | 78.33 | 84.71 | 0 of 24 |
-| ss | typ | 101.09 | 112.84 | 0 of 24 |
-| ss | bcs | 117.95 | 139.79 | 0 of 24 |
-| ss | wcs | 88.76 | 95.04 | 0 of 24 |
-| ff | typ | 79.14 | 89.97 | 0 of 24 |
-| ff | bcs | 93.95 | 112.08 | 0 of 24 |
-| ff | wcs | 68.54 | 75.63 | 0 of 24 |
+| ss | typ | 100.52 | 112.84 | 0 of 24 |
+| ss | bcs | 117.45 | 139.79 | 0 of 24 |
+| ss | wcs | 88.12 | 95.04 | 0 of 24 |
+| ff | typ | 79.14 | 89.95 | 0 of 24 |
+| ff | bcs | 93.95 | 112.06 | 0 of 24 |
+| ff | wcs | 68.54 | 75.61 | 0 of 24 |
 | sf | typ | 92.84 | 101.48 | 0 of 24 |
-| sf | bcs | 109.17 | 126.26 | 0 of 24 |
-| sf | wcs | 80.97 | 85.19 | 0 of 24 |
-| fs | typ | 86.73 | 100.20 | 0 of 24 |
+| sf | bcs | 109.17 | 126.25 | 0 of 24 |
+| sf | wcs | 80.97 | 85.18 | 0 of 24 |
+| fs | typ | 86.72 | 100.20 | 0 of 24 |
 | fs | bcs | 102.21 | 124.76 | 0 of 24 |
-| fs | wcs | 76.22 | 84.20 | 0 of 24 |
+| fs | wcs | 75.55 | 84.20 | 0 of 24 |
 
 The least output of the study is 68.54 nA at ff, wcs, −40 °C, 1.08 V and 0.6 V out, 14.2 % above the lower limit. The greatest is 139.79 nA at ss, bcs, 125 °C, 1.32 V and 0.2 V out, 12.6 % below the upper limit. The worst point, the one nearest a limit as a ratio, is the least one, at 1.142 times the lower limit, while the upper limit is 1.145 times the greatest.
 
@@ -282,4 +305,5 @@ Note that the ends of the temperature range do not bound the output at ff with w
 - op does not converge at the cold slow corners: Newton, gmin stepping and source stepping fail, and ngspice's transient op of 10 µs ends before the block has started. The dc and line benches and our own op runs therefore take the operating point at the end of a dc sweep of the supply from 0 V. While the sweep is below vout, each output is held at the supply by a behavioural source in the bench, so that no output drain is forward biased into its well. No bench sets a .nodeset or an .ic. The sweep's first point, at 0 V, is itself found only by ngspice's transient fallback at the cold slow corners (the same happens with the supply source set to 0 V), and signoff notes this for the dc and line benches; every later point is a Newton solution from the one before.
 - The loop-gain runs need an op for the ac analysis, and the ringing run one for its transient. They take a .nodeset from a supply ramp of their own corner and temperature, and fail when the op's output current differs from the ramp's by more than 2 %. These runs are our check of the loop, not signoff benches. With the sizing before `beibias size`, the ringing started from the op found from scratch gave 4.9 % overshoot (64.7°) in the CI of 82aab7c, and from the nodeset 5.6 % (63.9°). We have not found which start is nearer to the settled loop.
 - In short runs outside CI at ss_wcs_cold, −40 °C, the end of the ramp depended on its step by about 1 %: 91.08 nA with steps of 10 mV and 90.20 nA with 20 mV. The core's nets agree to 0.1 mV; the difference is in pf, which is fed only through the segments of R_f (77 in that sizing) and carries the outputs' gate leakage (pf sits 1.8 to 2.4 mV above pb). We have not found its cause. The benches use 10 mV steps for dc and 20 mV for line.
+- At ss_wcs_cold, 1.08 V and 0.4 V out, the dc bench ended at 88.23 nA with the default tolerances, but in the zero-current state (below 0.001 nA) with reltol of 1e-4 or 1e-5 (short runs outside CI). The block therefore has a zero-current solution in DC at that corner, because the start-up branch acts through the charge that startup_hold keeps on su while the supply ramps, so a DC sweep is no proof of start-up. The start-up bench is.
 - Every run prints many warnings of the kit's R3 resistor model that a voltage exceeds vmax.
