@@ -5,15 +5,21 @@ PROBES := $(basename $(notdir $(wildcard benches/probes/*.sp)))
 TABLES := build/tables/unit/sg13_lv_pmos_tt_27.table
 SIZING := build/size/bias100n.sizing
 
-.PHONY: all leaf tiles size netlist tables check-noise check-trnoise check-block check-startup test probes characterise crossings clean
+.PHONY: all leaf tiles arrays size netlist tables check-noise check-trnoise check-block check-startup test probes characterise crossings clean
 
-all: size tiles netlist
+all: size tiles arrays netlist
 
 leaf:
 	$(BEIBIAS) leaf
 
 tiles: leaf
 	$(BEIBIAS) tiles
+
+# The matched arrays from the plan of the committed sizing, after the tiles,
+# which empty build/gds.
+arrays: tiles
+	$(BEIBIAS) groups design/bias100n.sizing build/cells build/groups/groups.plan
+	$(BEIBIAS) array-cells build/groups/groups.plan
 
 # Sweeps and per-corner tables under build/tables, on every core, when missing.
 $(TABLES):

@@ -31,3 +31,28 @@ proc beibias::layout::resistor_layers {source target} {
     set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
     exec $python [file join $home resistor_layers.py] $source $target 2>@1
 }
+
+# Builds the matched arrays from the tiler's plan into a folder, then adds the
+# resistor layers to each GDS in the gds folder, as for the tiles.
+proc beibias::layout::arrays {script leaf plan folder gds_folder} {
+    if {![file exists $plan]} {
+        error "plan $plan is missing"
+    }
+    set names [dict keys $beibias::groups::arrays]
+    foreach name $names {
+        foreach extension {gds mag placement} {
+            file delete -force [file join $folder $name.$extension]
+        }
+    }
+    beibias::magic::run "set leaf_folder [list $leaf]; set plan_path [list $plan];\
+        set array_folder [list $folder]; source [list $script]" [file join [file dirname $folder] logs arrays.log]
+    file mkdir $gds_folder
+    foreach name $names {
+        set gds [file join $folder $name.gds]
+        if {![file exists $gds]} {
+            error "$script wrote no $gds"
+        }
+        resistor_layers $gds [file join $gds_folder $name.gds]
+    }
+    return $names
+}
