@@ -5,7 +5,7 @@ PROBES := $(basename $(notdir $(wildcard benches/probes/*.sp)))
 TABLES := build/tables/unit/sg13_lv_pmos_tt_27.table
 SIZING := build/size/bias100n.sizing
 
-.PHONY: all leaf tiles size netlist tables check-noise check-trnoise check-block check-startup test probes characterise crossings clean
+.PHONY: all leaf tiles size netlist tables check-noise check-trnoise check-block check-startup guard-check centroid-check test probes characterise crossings clean
 
 all: size tiles netlist
 
@@ -48,6 +48,16 @@ check-block:
 # Final current of the start-up bench's ramp against the dc bench, at tt and ss_wcs_cold.
 check-startup:
 	$(BEIBIAS) check-startup
+
+# Every MOS device of each GDS under build/gds inside a closed ring of its own
+# tap kind; GDS without a MOS device are named and left out.
+guard-check:
+	$(BEIBIAS) guard-check --skip-without-mos build/gds/*.gds
+
+# Centroid of every output's fingers within one finger pitch of the output
+# array's centre, and every output finger of the block's netlist in the array.
+centroid-check:
+	$(BEIBIAS) centroid-check --netlist cells/bias100n.spice build/groups/output_array.mag
 
 test: all
 	tclsh tests/all.tcl

@@ -14,6 +14,8 @@ The tool runs in tclsh 8.6 with tcllib, and its layout part in Magic's Tcl shell
 | `make check-trnoise` | runs the block in a transient with seeded noise sources of its largest devices' densities, outside CI, and fails when the rms output current is more than 20 % from the .noise figure over 316 Hz to 10 kHz (doc/noise_check.md) |
 | `make check-block` | runs the block's schematic for the headroom of every stack, the phase margin of the VGS/R2 loop with its ringing, the start-up current, the supply branches and the PTAT current against n·UT·ln K / R1 (doc/bias100n.md) |
 | `make check-startup` | runs the start-up bench and the dc bench at tt, 1.2 V and at ss_wcs_cold, 1.08 V with the outputs at 0.4 V, and fails when the final current of the ramp case is more than 1 % from the dc bench's, output by output (doc/bias100n.md) |
+| `make guard-check` | runs the guard-ring check on every GDS under build/gds and fails when a MOS device does not lie inside a closed ring of its own tap kind (ntap around PMOS, ptap around NMOS). A GDS without a MOS device is named and left out |
+| `make centroid-check` | reads build/groups/output_array.mag and fails when the centroid of an output's fingers is more than one finger pitch from the array's centre in x or y, or when an output finger of cells/bias100n.spice is missing from the array |
 | `make test` | builds as `make` and `make tables` do, runs the tcltest suites (tests/all.tcl), the noise checks, the block check, the start-up check, `signoff run signoff/bias100n.toml`, the spread and mismatch checks on its report, the drift check and the comparison of the sizing's predictions with the benches |
 | `make probes` | runs the short decks of benches/probes, whose figures the notes in doc/ quote |
 | `make characterise` | runs 300 mismatch samples of the mc bench at tt, outside CI, and fails when their σ exceeds 0.7 % (doc/bias100n.md) |
@@ -24,6 +26,10 @@ The tool runs in tclsh 8.6 with tcllib, and its layout part in Magic's Tcl shell
 `tclsh beibias/beibias predict KEY VALUE ...` predicts the drain-current noise of one device, for example `predict device sg13_lv_nmos corner tt temp 27 vds 0.6 w 2 l 0.7 id 100e-9`, or of a stack of leaf fingers counted as one device (`stack 3` in place of `w` and `l`, and `gm_id 8` in place of `id` where the bias is given by gm/ID). It prints the looked-up values, the spot noise at 1 Hz and 10 kHz in A/√Hz and the rms noise from 1 Hz to 10 kHz. `vgs` is the gate voltage of the device asked for at its ID and VDS, found by an ngspice op of that device under build/predict. `vgs_table` is the table's at the same ID/W, which for a device given by W and L is that of a 1 µm device and can be off by tens of mV for other widths (Device tables, Known weaknesses). The keys `at` and `band` take other spot frequencies and another band, and a case file of tests/cases/noise_devices can stand in for the keys. The noise calculator behind it is beibias/noise.tcl, written from the equations of the Noise Tutorial.
 
 `tclsh beibias/beibias netlist [SIZING [NETLIST]]` writes the block's netlist from design/bias100n.sizing to cells/bias100n.spice, the committed copy, which signoff holds equal to the one that `make` writes. `tclsh beibias/beibias spread REPORT [ITEM]` reads the least and greatest output current of signoff's iout item from report.json and fails when their ratio is above 2.3.
+
+`tclsh beibias/beibias guard-check [--skip-without-mos] GDS ...` runs rules/guard_check.py in KLayout's Python. A device is a gate (GatPoly over Activ), a PMOS when the gate lies in NWell. Ntap is Activ in NWell without pSD and ptap is Activ under pSD outside NWell. A ring is closed when its merged tap shapes form a polygon with a hole that holds the gate; pieces that meet only at a corner stay apart. It prints pass or fail for every top cell with the reason and the place of each failing device, and exits non-zero on any fail, on a missing or unreadable file and on a cell without a MOS device unless `--skip-without-mos` is given.
+
+`tclsh beibias/beibias centroid-check [--netlist NETLIST] MAG` reads a Magic .mag whose finger instances are named after their netlist tags (output3_2, line_diode_5, dummy_1). An instance's centre is its box centre under its transform, scaled by the file's magscale and the kit's lambda. The array's centre is the centre of the bounding box of all finger and dummy instances, and the finger pitch is the least x spacing of neighbouring fingers in a row. It prints every output's centroid and offset and fails, naming the worst output, when an offset exceeds one pitch in either axis, when an output lacks fingers, or when the netlist's xoutputK_J fingers and the array's differ.
 
 `tclsh beibias/beibias size [--workers N] [DESIGN [SIZING [REPORT]]]` chooses the counts from the design input and the tables and writes the sizing, a report of its predicted figures and, beside the report, the predicted figures at tt, 27 °C. `predict-block` with the same arguments writes only the report and the figures of the given sizing, which stays as it is. `tclsh beibias/beibias compare VALUES PREDICTED` holds those figures against signoff's spec/values.csv and fails when one is outside its factor.
 
@@ -56,6 +62,7 @@ signoff is the sign-off of the project. It runs the kit's DRC and LVS decks, ext
 | design/ | the block's design input (design/bias100n.tcl) and, generated from it by `beibias size`, its sizing, report and predicted figures |
 | cells/ | leaf-cell paint scripts and their .mag views (cells/leaf), tile schematics, the tile list, the generated block netlist |
 | benches/ | signoff's dc, line, noise, mc, tempco and startup benches; benches/probes holds the short runs behind figures in the notes |
+| rules/ | the project's own layout checks: guard rings (rules/guard_check.py) and the output array's centroids (rules/centroid.tcl) |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | tcltest suites, tests/cases (own inputs), tests/fixtures (taken from elsewhere), tests/faults (patches) |
 | doc/ | design notes and the design review table |
