@@ -48,7 +48,7 @@ We tried three other senses first, each in a short run of the schematic:
 - A copy of g1 against a CTAT sink, which cost 18 nA of supply at tt.
 - A copy of g1 against a leaking sink. The core's own leakage in the zero-current state made the copy win at −40 °C, and at ff and 125 °C the sink's leakage (27 nA a finger) made it lose at the operating point.
 
-The current that the start-up branch puts into the loops at 125 °C is at most 120 pA (ff_wcs_hot, `make check-block`).
+The current that the start-up branch puts into the loops at 125 °C is at most 108 pA (ff_wcs_hot, `make check-block` in the clean-clone CI of commit e066185).
 
 startup_push is three fingers in series. With two, the push drove d3 to about 1 V in the forced case at fs, 1.32 V. The stack then pulled d3 well below its operating point, the VGS/R2 loop went off while the core ran on, and d3 recovered only on the current of ctat_core_copy into its 6 pF, so the outputs needed 484 µs after the release to settle. Three fingers settle there in 215 µs and four in 207 µs, but four slow the ramp case to 239 µs (short runs of that deck outside CI).
 
@@ -66,13 +66,13 @@ From `signoff sim signoff/bias100n.toml dc --schematic` and `line --schematic` o
 | ss_wcs_cold | 253.8 | 88.5 | 95.0 | 1.90 at 125 °C, 0.6 V |
 | ff_bcs_hot | 299.9 | 93.9 | 112.1 | 1.91 at 125 °C, 0.6 V |
 | ff_wcs_hot | 207.2 | 66.5 | 75.6 | 1.88 at 125 °C, 0.6 V |
-| ss_bcs_cold | 357.6 | 118.0 | 139.8 | 2.16 at 125 °C, 0.6 V |
+| ss_bcs_cold | 357.9 | 118.0 | 139.8 | 2.16 at 125 °C, 0.6 V |
 | sf | 283.3 | 92.8 | 101.5 | 1.81 at 125 °C, 0.6 V |
 | fs | 256.8 | 86.7 | 100.2 | 1.96 at 125 °C, 0.6 V |
 
 - Spread of the output current over all 210 conditions of the iout row: 139.79 / 66.55 = 2.10, against 2.3 of the budget and 2.67 of the row. The least is at ff_wcs_hot, 27 °C, 1.08 V, 0.6 V out, the greatest at ss_bcs_cold, 125 °C, 1.32 V, 0.2 V out, and their geometric mean is 96.5 nA. The spread comes from the corners, not from temperature: at tt the output moves between 89.9 and 100.9 nA from −40 to 125 °C. `beibias spread` reads it from report.json and fails above 2.3.
 - The worst line change is 2.16 % at ss_bcs_cold, 125 °C with the outputs at 0.6 V, the corner of finding R5 and case S1.
-- Supply: 269.9 nA at tt and 357.6 nA at ss_bcs_cold, a corner factor of 1.32.
+- Supply: 269.9 nA at tt and 357.9 nA at ss_bcs_cold (357.6 nA with the push of two fingers), a corner factor of 1.33.
 - The sizing that simulation chose before `beibias size` (a CTAT sink of 30 fingers, a bias-line diode of 10 and R_f of 77 segments) gave a spread of 2.14 (67.85 to 145.1 nA) and a worst line change of 2.22 % in the clean-clone CI of commit 5b7f845.
 
 ### Supply branches at tt, 27 °C, 1.2 V
@@ -100,7 +100,7 @@ From `signoff sim signoff/bias100n.toml dc --schematic` and `line --schematic` o
 | headroom at 1.08 V, outputs at 0.6 V, every corner at −40, 27 and 125 °C | least margin 10.5 mV (ctat_stack, ff_wcs_hot, 125 °C), then 14.5 mV (sink_ctat, ss_bcs_cold, 125 °C) | no judged stack below 0 mV |
 | phase margin of the VGS/R2 loop, every corner at −40, 27 and 125 °C | least 54.6° (ff_bcs_hot, −40 °C), 61.0° at tt, 27 °C | at least 45° |
 | ringing of a 0.2 nA step into d3 at tt, 27 °C | 3.4 % overshoot, damping 0.73, 66.8° | within 10° of the loop gain at tt |
-| start-up current at 125 °C, ff corners, 1.08 to 1.32 V | at most 120 pA | at most 1 nA |
+| start-up current at 125 °C, ff corners, 1.08 to 1.32 V | at most 108 pA (push of three fingers, CI of e066185); 120 pA with two | at most 1 nA |
 | PTAT current of M2 at tt, 27 °C | 39.7 nA simulated, 43.0 nA from n·UT·ln K / R1 | within 20 % |
 | supply branches at tt, 27 °C | 269.0 nA, against 269.9 nA of supply less the outputs | at most 330 nA, within 2 % |
 
@@ -118,15 +118,16 @@ The noise bench runs .noise from 1 Hz to 10 kHz at 20 points a decade at tt, 27 
 
 The tempco bench sweeps the temperature at tt in steps of 1 K, from 27 °C up to 125 °C and from 27 °C down to −40 °C, so that every point is a Newton solution from its neighbour. Both sweeps must start and end on the dc bench's operating point at the same temperature within 0.1 %, or the bench prints no figure. The drift of output 1 is its greatest less its least current over both sweeps, over the current at 27 °C times 165 K.
 
-| Output 1 at tt, 1.2 V, 0.4 V out | Current (nA) |
-|---|---|
-| −40 °C | 90.72 |
-| 27 °C | 91.88 |
-| 125 °C | 99.99 |
-| drift, swept | 611.4 ppm/K |
-| drift from the three currents | 611.4 ppm/K |
+On this sizing the bench prints no figure, so the drift row is not measured (clean-clone CI of commit e066185). Both sweeps start within 0.001 % of the ramp at 27 °C, but the sweep down ends at 91.50 nA against the ramp's 90.72 nA at −40 °C, and the sweep up at 100.58 nA against 99.99 nA at 125 °C. A transient start-up of the block at tt, −40 °C ends at 90.72 nA, on the ramp's value. The core's nets of the two solutions at −40 °C agree within 0.05 mV, while pf differs by 1.1 mV and pb by 0.6 mV. We have not found which part of the circuit allows two DC solutions this close. The same two values appear in ramps of the supply at other temperatures: supply ramps at every 5 K jumped by 0.9 % between −15 and −10 °C, and one ended at 92.56 nA at 27 °C (short runs outside CI).
 
-The swept figure is from `signoff sim signoff/bias100n.toml tempco --schematic --corner tt` on this sizing (611.428 ppm/K), and the three currents from `beibias::drift::currents` on its netlist, which runs the dc bench's supply ramp at each temperature. The two values agree within 0.01 %, so the least and greatest currents of the sweep lie at −40 and 125 °C. The sizing before `beibias size` gave 744.0 ppm/K. The drift is a stretch row without a limit. `make test` runs `beibias drift` on the report of signoff's run and fails when the two values differ by more than 0.5 %.
+| Output 1 at tt, 1.2 V, 0.4 V out | Ramp of the supply (nA) | Sweep of the temperature from 27 °C (nA) |
+|---|---|---|
+| −40 °C | 90.72 | 91.50 |
+| 27 °C | 91.88 | 91.88 |
+| 125 °C | 99.99 | 100.58 |
+| box-method drift | 611.3 ppm/K | 598.5 ppm/K |
+
+The drift check of `make test` (`beibias drift`) therefore has no swept figure to hold against the three dc points and is listed under misses: in signoff/pending. With the push of two fingers the two methods agreed (611.43 and 611.44 ppm/K), and the sizing before `beibias size` gave 744.0 ppm/K. The drift is a stretch row without a limit.
 
 ### Start-up bench
 
@@ -232,20 +233,21 @@ The model reads the output current high at all but two conditions, by up to 11 %
 | supply current | 262.1 nA | 269.9 nA | 0.971 | 1.1 |
 | line change | 1.428 % | 1.516 % | 0.942 | 1.5 |
 | output noise | 0.0531 % | 0.0560 % | 0.949 | 1.3 |
-| σ of the output pair | 0.459 % | 0.476 % | 0.965 | 1.3 |
+| σ of the output pair | 0.459 % | 0.476 % (0.511 % with the push of three fingers) | 0.965 (0.898) | 1.3 |
 
 The simulated column is from the signoff sim runs above (mc with 40 samples). A planted prediction twice the bench fails each factor, and so does a missing bench value.
 
 ## Monte Carlo
 
-benches/mc.sp holds the eight outputs at 0.4 V, takes op, and prints pair_mismatch_pct, the difference of outputs 1 and 8 over their mean in percent, signed, once a sample. It also prints pair_mean_na, which no row judges, to show that each sample has started. signoff runs the mismatch row's samples at tt only, since a row with samples and no corners of its own runs at the typical corner, and there op converges by source stepping. A copy of the bench that took its point from a supply ramp, as the dc bench does, gave the same 40-sample σ to 1e-6 % (short run outside CI). signoff gives sample k the ngspice seed k, so its 40 samples are seeds 1 to 40, and `make characterise` runs seeds 1 to 300, of which the first 40 are the same samples.
+benches/mc.sp holds the eight outputs at 0.4 V, takes op, and prints pair_mismatch_pct, the difference of outputs 1 and 8 over their mean in percent, signed, once a sample. It also prints pair_mean_na, which no row judges, to show that each sample has started. signoff runs the mismatch row's samples at tt only, since a row with samples and no corners of its own runs at the typical corner, and there op converges by source stepping. A copy of the bench that took its point from a supply ramp, as the dc bench does, gave the same 40-sample σ to 1e-6 % (short run outside CI). signoff gives sample k the ngspice seed k, so its 40 samples are seeds 1 to 40, and `make characterise` runs seeds 1 to 300, of which the first 40 are the same samples. The kit draws mismatch instance by instance, so the third finger of startup_push, which comes before the outputs in the netlist, changed every later draw and moved the 40-sample σ from 0.476 % to 0.511 %; the 300-sample run has not been repeated on that netlist.
 
 | Figure | Samples (seeds) | σ of pair_mismatch_pct | Run |
 |---|---|---|---|
 | kit's formula | | 0.459 % | `beibias mismatch`, from the sizing and the unit tables |
-| mismatch/schematic, this sizing | 40 (1 to 40) | 0.476 % | `signoff sim signoff/bias100n.toml mc --schematic --samples 40 -j 2` |
+| mismatch/schematic, this sizing | 40 (1 to 40) | 0.511 % | `signoff run signoff/bias100n.toml` in the clean-clone CI of commit e066185 |
+| mismatch/schematic, this sizing with a push of two fingers | 40 (1 to 40) | 0.476 % | `signoff sim signoff/bias100n.toml mc --schematic --samples 40 -j 2` |
 | mismatch/schematic, the sizing before `beibias size` | 40 (1 to 40) | 0.403 % | `signoff run signoff/bias100n.toml` in the clean-clone CI of commit 5b7f845 |
-| `make characterise`, this sizing | 300 (1 to 300) | 0.468 % | `signoff sim signoff/bias100n.toml mc --schematic --samples 300 -j 3` |
+| `make characterise`, this sizing with a push of two fingers | 300 (1 to 300) | 0.468 % | `signoff sim signoff/bias100n.toml mc --schematic --samples 300 -j 3` |
 | `make characterise`, the sizing before `beibias size` | 300 (1 to 300) | 0.451 % | `signoff sim signoff/bias100n.toml mc --schematic --samples 300 -j 2` |
 
 The 300 samples stay within the 0.7 % of the budget (design review, finding R8), and `make characterise` fails above it. On this sizing their mean current ranged from 86.8 to 98.3 nA and the mean of pair_mismatch_pct was −0.012 %. On the sizing before `beibias size` the mean current ranged from 88.7 to 100.8 nA and the mean of pair_mismatch_pct was 0.018 %. Taken 40 consecutive seeds at a time, the σ ranged from 0.403 to 0.542 %.
