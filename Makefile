@@ -5,9 +5,9 @@ PROBES := $(basename $(notdir $(wildcard benches/probes/*.sp)))
 TABLES := build/tables/unit/sg13_lv_pmos_tt_27.table
 SIZING := build/size/bias100n.sizing
 
-.PHONY: all leaf tiles size netlist tables check-noise check-trnoise check-block check-startup test probes characterise crossings clean
+.PHONY: all leaf tiles groups size netlist tables check-noise check-trnoise check-block check-startup test probes characterise crossings clean
 
-all: size tiles netlist
+all: size tiles netlist groups
 
 leaf:
 	$(BEIBIAS) leaf
@@ -27,6 +27,12 @@ $(SIZING): $(TABLES) design/bias100n.tcl beibias/size.tcl
 	$(BEIBIAS) size design/bias100n.tcl $(SIZING) build/size/bias100n.report
 
 size: $(SIZING)
+
+# Group schematics and the tiler's plan from the sizing, then the group cells
+# under build/gds; cells/*_group.spice are the committed copies.
+groups: leaf $(SIZING)
+	$(BEIBIAS) groups $(SIZING) build/cells build/groups/groups.plan
+	$(BEIBIAS) group-cells build/groups/groups.plan
 
 # Block netlist from the sizing; cells/bias100n.spice is the committed copy.
 netlist: $(SIZING)

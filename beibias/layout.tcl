@@ -13,7 +13,10 @@ proc beibias::layout::leaf {scripts folder} {
 # Builds the tiles that a Magic script writes to build/tiles, then adds the
 # resistor layers to each GDS under build/gds.
 proc beibias::layout::tiles {script leaf} {
-    file delete -force build/tiles build/gds
+    foreach gds [glob -nocomplain build/tiles/*.gds] {
+        file delete [file join build gds [file tail $gds]]
+    }
+    file delete -force build/tiles
     beibias::magic::run "set leaf_folder [list $leaf]; source [list $script]" build/logs/tiles.log
     set written [lsort [glob -nocomplain build/tiles/*.gds]]
     if {[llength $written] == 0} {
@@ -24,6 +27,37 @@ proc beibias::layout::tiles {script leaf} {
         resistor_layers $gds [file join build gds [file tail $gds]]
     }
     return [lmap gds $written {file rootname [file tail $gds]}]
+}
+
+# Builds the group cells of a plan in Magic to build/groups, one Magic run a
+# cell, then adds the resistor layers to each GDS under build/gds. The
+# arrays of the plan are left to their own step.
+proc beibias::layout::groups {script plan leaf} {
+    if {![file exists $plan]} {
+        error "plan $plan is missing"
+    }
+    set names {}
+    foreach line [split [beibias::read_file $plan] \n] {
+        set name [lindex [regexp -inline {^(\S+_group)\s} $line] 1]
+        if {$name ne ""} {
+            lappend names $name
+        }
+    }
+    if {[llength $names] == 0} {
+        error "plan $plan has no group cells"
+    }
+    file mkdir build/gds
+    foreach name $names {
+        file delete build/groups/$name.gds build/groups/$name.mag build/gds/$name.gds
+        beibias::magic::run "set leaf_folder [list $leaf]; set plan_path [list $plan];\
+            set group_names [list $name]; source [list $script]" build/logs/group_$name.log
+        set gds build/groups/$name.gds
+        if {![file exists $gds]} {
+            error "$script wrote no $gds"
+        }
+        resistor_layers $gds build/gds/$name.gds
+    }
+    return $names
 }
 
 proc beibias::layout::resistor_layers {source target} {

@@ -78,7 +78,7 @@ test groups-missing-sizing {a missing sizing fails} -body {
 test groups-signoff-list {every group cell is a library cell of signoff's configuration} -body {
     set text [beibias::read_file signoff/bias100n.toml]
     regexp {cells = \[([^\]]*)\]} $text -> list
-    set cells [lmap cell [split $list ,] {string trim $cell { "}}]
+    set cells [lmap cell [split $list ,] {string trim $cell " \"\n"}]
     lmap group [beibias::groups::names] {expr {$group in $cells ? [continue] : $group}}
 } -result {}
 

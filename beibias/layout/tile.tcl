@@ -10,14 +10,20 @@ namespace eval beibias::tile {
     variable clearance 0.8   ;# content to the inner edge of a guard ring
 }
 
-# Place a leaf with its own origin at (x, y).
-proc beibias::tile::place {cell x y {orientation 0}} {
+# Place a leaf with its own origin at (x, y). A name given becomes the
+# instance's use id, which getcell leaves selected for identify.
+proc beibias::tile::place {cell x y {orientation 0} {name ""}} {
     variable leaf_folder
     set path [file join $leaf_folder $cell.mag]
     if {![file exists $path]} {
         error "leaf cell $cell is missing: no file $path"
     }
-    return [getcell $cell $orientation child 0 0 parent ${x}um ${y}um]
+    set use [getcell $cell $orientation child 0 0 parent ${x}um ${y}um]
+    if {$name ne ""} {
+        identify $name
+        set use $name
+    }
+    return $use
 }
 
 proc beibias::tile::begin {name} {
@@ -45,21 +51,8 @@ proc beibias::tile::positive_count {what value} {
 # Rows of segments at the bottom and top span the full width, corners
 # included; columns of turned segments fill the sides between them.
 proc beibias::tile::guard_ring {tap x1 y1 x2 y2} {
-    variable clearance
-    set unit [beibias::leaf::unit ${tap}_segment]
-    set piece [dict get $unit length]
-    set thickness [dict get $unit width]
-
-    set inner_width [expr {$x2 - $x1 + 2 * $clearance}]
-    set inner_height [expr {$y2 - $y1 + 2 * $clearance}]
-    set columns [expr {int(ceil(($inner_width + 2 * $thickness) / $piece - 1e-9))}]
-    set rows [expr {int(ceil($inner_height / $piece - 1e-9))}]
-    set outer_width [expr {$columns * $piece}]
-    set outer_height [expr {$rows * $piece + 2 * $thickness}]
-    set left [snap [expr {($x1 + $x2 - $outer_width) / 2.0}]]
-    set bottom [snap [expr {($y1 + $y2 - $outer_height) / 2.0}]]
-    set right [expr {$left + $outer_width}]
-    set top [expr {$bottom + $outer_height}]
+    set box [ring_box $tap $x1 $y1 $x2 $y2]
+    dict with box {}
 
     for {set i 0} {$i < $columns} {incr i} {
         set x [expr {$left + $i * $piece}]
@@ -90,6 +83,27 @@ proc beibias::tile::guard_ring {tap x1 y1 x2 y2} {
         thickness $thickness rail [list $rail_low $rail_high]]
 }
 
+# Outline of the ring around a content box, in whole segments, and the size
+# of its inside.
+proc beibias::tile::ring_box {tap x1 y1 x2 y2} {
+    variable clearance
+    set unit [beibias::leaf::unit ${tap}_segment]
+    set piece [dict get $unit length]
+    set thickness [dict get $unit width]
+
+    set inner_width [expr {$x2 - $x1 + 2 * $clearance}]
+    set inner_height [expr {$y2 - $y1 + 2 * $clearance}]
+    set columns [expr {int(ceil(($inner_width + 2 * $thickness) / $piece - 1e-9))}]
+    set rows [expr {int(ceil($inner_height / $piece - 1e-9))}]
+    set outer_width [expr {$columns * $piece}]
+    set outer_height [expr {$rows * $piece + 2 * $thickness}]
+    set left [snap [expr {($x1 + $x2 - $outer_width) / 2.0}]]
+    set bottom [snap [expr {($y1 + $y2 - $outer_height) / 2.0}]]
+    return [dict create piece $piece thickness $thickness columns $columns rows $rows \
+        left $left bottom $bottom right [expr {$left + $outer_width}] top [expr {$bottom + $outer_height}] \
+        inside_width [expr {$outer_width - 2 * $thickness}] inside_height [expr {$rows * $piece}]]
+}
+
 # Rounds to the 5 nm grid.
 proc beibias::tile::snap {value} {
     return [expr {round($value * 200.0) / 200.0}]
@@ -103,15 +117,6 @@ proc beibias::tile::snap {value} {
 proc beibias::tile::mos_tile {name kind series parallel} {
     positive_count series $series
     positive_count parallel $parallel
-    set finger [beibias::leaf::finger $kind]
-    set width [dict get $finger width]
-    set right [dict get $finger right]
-    set source [dict get $finger source]
-    set drain [dict get $finger drain]
-    set strap_bottom [dict get $finger strap_bottom]
-    set strap_top [dict get $finger strap_top]
-    set pitch [expr {$width + 1.0}]
-    set count [expr {$series * $parallel}]
     if {$kind eq "pmos"} {
         set tap ntap
         set rail vdd
@@ -121,25 +126,57 @@ proc beibias::tile::mos_tile {name kind series parallel} {
     }
 
     begin $name
+    set column [mos_column $kind $series $parallel 0]
+    dict with column {}
+
+    # guard ring and dummy ties
+    set ring [guard_ring $tap $left -0.31 $right $top]
+    tie_dummies $column $ring
+
+    # ports
+    label s m2 [lindex $source_bus 0] $bus_low [lindex $source_bus 1] [expr {$bus_low + 0.3}]
+    label d m2 [lindex $drain_bus 0] $bus_low [lindex $drain_bus 1] [expr {$bus_low + 0.3}]
+    label g m1 [lindex $gate 0] [expr {$pitch + $strap_bottom}] [lindex $gate 1] [expr {$pitch + $strap_top}]
+    rail_label $rail $ring
+    return $name
+}
+
+# One column of a MOS tile or group from x0, its dummies included. The names,
+# when given, are the fingers' in row order from the bottom and then the two
+# dummies'. Returns the column's outline and the x spans of its buses and gate
+# spine.
+proc beibias::tile::mos_column {kind series parallel x0 {names {}}} {
+    set finger [beibias::leaf::finger $kind]
+    set width [dict get $finger width]
+    set right [dict get $finger right]
+    set source [dict get $finger source]
+    set drain [dict get $finger drain]
+    set strap_bottom [dict get $finger strap_bottom]
+    set strap_top [dict get $finger strap_top]
+    set pitch [expr {$width + 1.0}]
+    set count [expr {$series * $parallel}]
+    set top_row [expr {$count + 1}]
+    if {$names eq ""} {
+        set names [lrepeat [expr {$count + 2}] ""]
+    }
 
     # fingers and dummies
-    place ${kind}_dummy 0 0
+    place ${kind}_dummy $x0 0 0 [lindex $names end-1]
     for {set row 1} {$row <= $count} {incr row} {
-        place ${kind}_finger 0 [expr {$row * $pitch}]
+        place ${kind}_finger $x0 [expr {$row * $pitch}] 0 [lindex $names [expr {$row - 1}]]
     }
-    set top_row [expr {$count + 1}]
-    place ${kind}_dummy 0 [expr {$top_row * $pitch}]
+    place ${kind}_dummy $x0 [expr {$top_row * $pitch}] 0 [lindex $names end]
 
     # buses
-    set source_bus {-1.2 -0.9}
+    set source_bus [list [expr {$x0 - 1.2}] [expr {$x0 - 0.9}]]
     set drain_on_left [expr {$series % 2 == 0}]
     if {$drain_on_left} {
-        set drain_bus {-2.0 -1.7}
+        set drain_bus [list [expr {$x0 - 2.0}] [expr {$x0 - 1.7}]]
     } else {
-        set drain_bus [list [expr {$right + 0.9}] [expr {$right + 1.2}]]
+        set drain_bus [list [expr {$x0 + $right + 0.9}] [expr {$x0 + $right + 1.2}]]
     }
 
-    set contact_x [dict create left $source right $drain]
+    set contact_x [dict create left [expr {$x0 + $source}] right [expr {$x0 + $drain}]]
     for {set branch 0} {$branch < $parallel} {incr branch} {
         for {set k 0} {$k < $series} {incr k} {
             set row [expr {1 + $branch * $series + $k}]
@@ -152,7 +189,7 @@ proc beibias::tile::mos_tile {name kind series parallel} {
                 rect m1 $x [expr {$y + 0.02}] [expr {$x + 0.16}] [expr {$y + $pitch + $width - 0.02}]
             }
             if {$k == 0} {
-                bus_stub $source_bus $y $width $source left
+                bus_stub $source_bus $y $width [dict get $contact_x left] left
             }
             if {$k == $series - 1} {
                 bus_stub $drain_bus $y $width [dict get $contact_x $exit] $exit
@@ -167,29 +204,27 @@ proc beibias::tile::mos_tile {name kind series parallel} {
     rect m2 [lindex $drain_bus 0] $bus_low [lindex $drain_bus 1] $bus_high
 
     # gate spine
-    set middle [snap [expr {$right / 2.0}]]
-    rect m1 [expr {$middle - 0.15}] [expr {$pitch + $strap_bottom}] \
-        [expr {$middle + 0.15}] [expr {$count * $pitch + $strap_top}]
+    set middle [snap [expr {$x0 + $right / 2.0}]]
+    set gate [list [expr {$middle - 0.15}] [expr {$middle + 0.15}]]
+    rect m1 [lindex $gate 0] [expr {$pitch + $strap_bottom}] \
+        [lindex $gate 1] [expr {$count * $pitch + $strap_top}]
 
-    # guard ring and dummy ties
-    set x1 [expr {min([lindex $source_bus 0], [lindex $drain_bus 0]) - 0.05}]
-    set x2 [expr {max($right + 0.31, [lindex $drain_bus 1] + 0.05)}]
-    set y1 -0.31
-    set y2 [expr {$top_row * $pitch + [dict get $finger poly_top]}]
-    set ring [guard_ring $tap $x1 $y1 $x2 $y2]
-    set ring_top [dict get $ring top]
-    set ring_bottom [dict get $ring bottom]
-    rect m1 $source [expr {$ring_bottom + 0.12}] [expr {$source + 0.16}] 0.02
-    rect m1 $source [expr {$top_row * $pitch + $strap_top - 0.01}] \
-        [expr {$source + 0.16}] [expr {$ring_top - 0.12}]
+    return [dict create left [expr {min([lindex $source_bus 0], [lindex $drain_bus 0]) - 0.05}] \
+        right [expr {max($x0 + $right + 0.31, [lindex $drain_bus 1] + 0.05)}] \
+        top [expr {$top_row * $pitch + [dict get $finger poly_top]}] \
+        top_row $top_row pitch $pitch strap_bottom $strap_bottom strap_top $strap_top \
+        dummy_x [expr {$x0 + $source}] source_bus $source_bus drain_bus $drain_bus gate $gate \
+        bus_low $bus_low bus_high $bus_high]
+}
 
-    # ports
-    label s m2 [lindex $source_bus 0] $bus_low [lindex $source_bus 1] [expr {$bus_low + 0.3}]
-    label d m2 [lindex $drain_bus 0] $bus_low [lindex $drain_bus 1] [expr {$bus_low + 0.3}]
-    label g m1 [expr {$middle - 0.15}] [expr {$pitch + $strap_bottom}] \
-        [expr {$middle + 0.15}] [expr {$pitch + $strap_top}]
-    rail_label $rail $ring
-    return $name
+# Source contacts of both dummies to the ring's rows.
+proc beibias::tile::tie_dummies {column ring} {
+    set x [dict get $column dummy_x]
+    set top_row [dict get $column top_row]
+    set pitch [dict get $column pitch]
+    rect m1 $x [expr {[dict get $ring bottom] + 0.12}] [expr {$x + 0.16}] 0.02
+    rect m1 $x [expr {$top_row * $pitch + [dict get $column strap_top] - 0.01}] \
+        [expr {$x + 0.16}] [expr {[dict get $ring top] - 0.12}]
 }
 
 # A Metal1 stub from a contact column to a Metal2 bus, with a via at the bus.

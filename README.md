@@ -8,7 +8,7 @@ The tool runs in tclsh 8.6 with tcllib, and its layout part in Magic's Tcl shell
 
 | Command | What it does |
 |---|---|
-| `make` | builds the device tables when they are missing, sizes the block from design/bias100n.tcl into build/size, paints the leaf cells, tiles the test tiles, writes their GDS under build/gds and writes the block's netlist from the sizing to build/cells |
+| `make` | builds the device tables when they are missing, sizes the block from design/bias100n.tcl into build/size, paints the leaf cells, tiles the test tiles and the group cells of the sizing, writes their GDS under build/gds and writes the block's netlist and the group schematics from the sizing to build/cells |
 | `make tables` | when build/tables is missing, sweeps both devices over corners, temperatures, drain voltages and geometries and writes the gm/ID and noise tables under build/tables (doc/tables.md) |
 | `make check-noise` | predicts the drain-current noise of every case in tests/cases/noise_devices from the tables and holds it against a direct ngspice .noise run within a factor of 1.3, then does the same for every device of the block against ngspice's breakdown of its output noise, and the whole chain within 1.3 (doc/noise_check.md) |
 | `make check-trnoise` | runs the block in a transient with seeded noise sources of its largest devices' densities, outside CI, and fails when the rms output current is more than 20 % from the .noise figure over 316 Hz to 10 kHz (doc/noise_check.md) |
@@ -23,7 +23,7 @@ The tool runs in tclsh 8.6 with tcllib, and its layout part in Magic's Tcl shell
 
 `tclsh beibias/beibias predict KEY VALUE ...` predicts the drain-current noise of one device, for example `predict device sg13_lv_nmos corner tt temp 27 vds 0.6 w 2 l 0.7 id 100e-9`, or of a stack of leaf fingers counted as one device (`stack 3` in place of `w` and `l`, and `gm_id 8` in place of `id` where the bias is given by gm/ID). It prints the looked-up values, the spot noise at 1 Hz and 10 kHz in A/√Hz and the rms noise from 1 Hz to 10 kHz. `vgs` is the gate voltage of the device asked for at its ID and VDS, found by an ngspice op of that device under build/predict. `vgs_table` is the table's at the same ID/W, which for a device given by W and L is that of a 1 µm device and can be off by tens of mV for other widths (Device tables, Known weaknesses). The keys `at` and `band` take other spot frequencies and another band, and a case file of tests/cases/noise_devices can stand in for the keys. The noise calculator behind it is beibias/noise.tcl, written from the equations of the Noise Tutorial.
 
-`tclsh beibias/beibias netlist [SIZING [NETLIST]]` writes the block's netlist from design/bias100n.sizing to cells/bias100n.spice, the committed copy, which signoff holds equal to the one that `make` writes. `tclsh beibias/beibias spread REPORT [ITEM]` reads the least and greatest output current of signoff's iout item from report.json and fails when their ratio is above 2.3.
+`tclsh beibias/beibias netlist [SIZING [NETLIST]]` writes the block's netlist from design/bias100n.sizing to cells/bias100n.spice, the committed copy, which signoff holds equal to the one that `make` writes. `tclsh beibias/beibias groups [SIZING [FOLDER [PLAN]]]` writes a schematic for every group cell and the tiler's plan, and `group-cells [PLAN]` builds every DEVICE_group cell of the plan in Magic, one run a cell, to build/groups and adds the resistor layers to its GDS under build/gds. `make groups` does both from the sizing, and cells/*_group.spice are the committed copies of the schematics. `tclsh beibias/beibias spread REPORT [ITEM]` reads the least and greatest output current of signoff's iout item from report.json and fails when their ratio is above 2.3.
 
 `tclsh beibias/beibias size [--workers N] [DESIGN [SIZING [REPORT]]]` chooses the counts from the design input and the tables and writes the sizing, a report of its predicted figures and, beside the report, the predicted figures at tt, 27 °C. `predict-block` with the same arguments writes only the report and the figures of the given sizing, which stays as it is. `tclsh beibias/beibias compare VALUES PREDICTED` holds those figures against signoff's spec/values.csv and fails when one is outside its factor.
 
