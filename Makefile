@@ -5,9 +5,9 @@ PROBES := $(basename $(notdir $(wildcard benches/probes/*.sp)))
 TABLES := build/tables/unit/sg13_lv_pmos_tt_27.table
 SIZING := build/size/bias100n.sizing
 
-.PHONY: all leaf tiles arrays size netlist tables check-noise check-trnoise check-block check-startup guard-check centroid-check test probes characterise crossings clean
+.PHONY: all leaf tiles groups arrays size netlist tables check-noise check-trnoise check-block check-startup guard-check centroid-check test probes characterise crossings clean
 
-all: size tiles arrays netlist
+all: size tiles netlist groups arrays
 
 leaf:
 	$(BEIBIAS) leaf
@@ -15,10 +15,8 @@ leaf:
 tiles: leaf
 	$(BEIBIAS) tiles
 
-# The matched arrays from the plan of the committed sizing, after the tiles,
-# which empty build/gds.
-arrays: tiles
-	$(BEIBIAS) groups design/bias100n.sizing build/cells build/groups/groups.plan
+# The matched arrays from the plan that the groups target writes.
+arrays: groups
 	$(BEIBIAS) array-cells build/groups/groups.plan
 
 # Sweeps and per-corner tables under build/tables, on every core, when missing.
@@ -33,6 +31,12 @@ $(SIZING): $(TABLES) design/bias100n.tcl beibias/size.tcl
 	$(BEIBIAS) size design/bias100n.tcl $(SIZING) build/size/bias100n.report
 
 size: $(SIZING)
+
+# Group schematics and the tiler's plan from the sizing, then the group cells
+# under build/gds; cells/*_group.spice are the committed copies.
+groups: leaf $(SIZING)
+	$(BEIBIAS) groups $(SIZING) build/cells build/groups/groups.plan
+	$(BEIBIAS) group-cells build/groups/groups.plan
 
 # Block netlist from the sizing; cells/bias100n.spice is the committed copy.
 netlist: $(SIZING)
