@@ -5,7 +5,7 @@ PROBES := $(basename $(notdir $(wildcard benches/probes/*.sp)))
 TABLES := build/tables/unit/sg13_lv_pmos_tt_27.table
 SIZING := build/size/bias100n.sizing
 
-.PHONY: all leaf tiles groups arrays size netlist tables check-noise check-trnoise check-block check-startup guard-check centroid-check test probes characterise crossings clean
+.PHONY: all leaf tiles groups arrays pictures size netlist tables check-noise check-trnoise check-block check-startup guard-check centroid-check test probes characterise crossings clean
 
 all: size tiles netlist groups arrays
 
@@ -75,11 +75,17 @@ test: all
 	$(BEIBIAS) block-noise design/bias100n.sizing
 	$(BEIBIAS) check-block design/bias100n.sizing
 	$(BEIBIAS) check-startup
+	$(BEIBIAS) guard-check --skip-without-mos build/gds/*.gds
+	$(BEIBIAS) centroid-check --netlist cells/bias100n.spice build/groups/output_array.mag
 	signoff run $(CONFIG)
 	$(BEIBIAS) spread build/signoff/bias100n/report.json iout/schematic
 	$(BEIBIAS) mismatch build/signoff/bias100n/report.json mismatch/schematic
 	$(BEIBIAS) drift build/signoff/bias100n/report.json
 	$(BEIBIAS) compare build/signoff/bias100n/spec/values.csv build/size/bias100n.predicted
+
+# Pictures of the layout in doc/pictures.
+pictures: arrays
+	$(PYTHON_EXE) beibias/layout/picture.py build/gds/output_array.gds doc/pictures/output_array.png 600 800
 
 # Short runs behind figures in the notes, outside CI.
 probes:

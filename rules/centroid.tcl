@@ -217,21 +217,23 @@ proc beibias::centroid::classify {uses} {
     return [list $fingers $dummies]
 }
 
-# Least positive x spacing of neighbouring fingers in a row, rows being
-# fingers whose centres share a y.
+# Least positive spacing of neighbouring fingers along a line of fingers,
+# a line being fingers whose centres share a y (fingers side by side) or an x
+# (fingers stacked, as in the block's arrays).
 proc beibias::centroid::pitch {centres} {
-    set rows [dict create]
-    foreach centre $centres {
-        lassign $centre x y
-        dict lappend rows $y $x
-    }
     set least ""
-    dict for {y xs} $rows {
-        set xs [lsort -real $xs]
-        for {set i 1} {$i < [llength $xs]} {incr i} {
-            set spacing [expr {[lindex $xs $i] - [lindex $xs $i-1]}]
-            if {$spacing > 0 && ($least eq "" || $spacing < $least)} {
-                set least $spacing
+    foreach axis {0 1} {
+        set lines [dict create]
+        foreach centre $centres {
+            dict lappend lines [lindex $centre [expr {1 - $axis}]] [lindex $centre $axis]
+        }
+        dict for {key positions} $lines {
+            set positions [lsort -real $positions]
+            for {set i 1} {$i < [llength $positions]} {incr i} {
+                set spacing [expr {[lindex $positions $i] - [lindex $positions $i-1]}]
+                if {$spacing > 0 && ($least eq "" || $spacing < $least)} {
+                    set least $spacing
+                }
             }
         }
     }

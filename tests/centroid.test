@@ -179,4 +179,12 @@ test magic-array {centroids of a Magic-written array equal those of Magic's own 
     list $differences [format %.3f [dict get $result pitch]]
 } -result {{1 1} 2.005}
 
+test centroid-pitch-stacked {fingers stacked in columns take their pitch along the column} -body {
+    beibias::centroid::pitch {{0 0} {0 2} {11.68 0} {11.68 2} {0 4} {11.68 4}}
+} -result 2
+
+test centroid-pitch-side {fingers side by side take their pitch along the row} -body {
+    beibias::centroid::pitch {{0 0} {3 0} {6 0} {0 10} {3 10} {6 10}}
+} -result 3
+
 cleanupTests

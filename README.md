@@ -32,7 +32,7 @@ The tool runs in tclsh 8.6 with tcllib, and its layout part in Magic's Tcl shell
 
 `tclsh beibias/beibias guard-check [--skip-without-mos] GDS ...` runs rules/guard_check.py in KLayout's Python. A device is a gate (GatPoly over Activ), a PMOS when the gate lies in NWell. Ntap is Activ in NWell without pSD and ptap is Activ under pSD outside NWell. A ring is closed when its merged tap shapes form a polygon with a hole that holds the gate; pieces that meet only at a corner stay apart. It prints pass or fail for every top cell with the reason and the place of each failing device, and exits non-zero on any fail, on a missing or unreadable file and on a cell without a MOS device unless `--skip-without-mos` is given.
 
-`tclsh beibias/beibias centroid-check [--netlist NETLIST] MAG` reads a Magic .mag whose finger instances are named after their netlist tags (output3_2, line_diode_5, dummy_1). An instance's centre is its box centre under its transform, scaled by the file's magscale and the kit's lambda. The array's centre is the centre of the bounding box of all finger and dummy instances, and the finger pitch is the least x spacing of neighbouring fingers in a row. It prints every output's centroid and offset and fails, naming the worst output, when an offset exceeds one pitch in either axis, when an output lacks fingers, or when the netlist's xoutputK_J fingers and the array's differ.
+`tclsh beibias/beibias centroid-check [--netlist NETLIST] MAG` reads a Magic .mag whose finger instances are named after their netlist tags (output3_2, line_diode_5, dummy_1). An instance's centre is its box centre under its transform, scaled by the file's magscale and the kit's lambda. The array's centre is the centre of the bounding box of all finger and dummy instances, and the finger pitch is the least spacing of neighbouring fingers along a row or a column. It prints every output's centroid and offset and fails, naming the worst output, when an offset exceeds one pitch in either axis, when an output lacks fingers, or when the netlist's xoutputK_J fingers and the array's differ.
 
 `tclsh beibias/beibias size [--workers N] [DESIGN [SIZING [REPORT]]]` chooses the counts from the design input and the tables and writes the sizing, a report of its predicted figures and, beside the report, the predicted figures at tt, 27 °C. `predict-block` with the same arguments writes only the report and the figures of the given sizing, which stays as it is. `tclsh beibias/beibias compare VALUES PREDICTED` holds those figures against signoff's spec/values.csv and fails when one is outside its factor.
 

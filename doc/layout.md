@@ -1,0 +1,117 @@
+# Layout of bias100n
+
+The block is laid out in three levels, each built from the sizing so that another sizing gives another layout without hand edits. The leaf cells and the test tiles are described in doc/leaf_cells.md. Every device group of the sizing is a group cell of its own, except the matched devices, which share four array cells. The top cell, which places and routes the groups, is not built yet.
+
+`beibias groups` writes a schematic for every group cell (cells/*_group.spice and cells/*_array.spice, generated and committed) and the tiler's plan (build/groups/groups.plan), which names every member device of a cell with its leaf cell, counts and nets. `make groups` then builds the plain groups and `make arrays` the arrays, in Magic, into build/groups, and copies each GDS through the resistor-layer step to build/gds, where signoff reads it. Every cell brings its nets to Metal2 pins on its bottom edge, labelled with the block's net names, and every finger, segment and unit instance is named after its netlist instance without the leading x.
+
+## Group cells
+
+beibias/layout/groups.tcl builds a cell for every device of the sizing that is not in an array.
+
+- A MOS group is a column of fingers in its series and parallel counts, joined in Metal1, with a dummy at each end and its own guard ring, ntap around PMOS and ptap around NMOS. The ring is the bulk rail. A column holds as many whole branches as keep the inside of its ring within 40 µm in height, and further branches start new columns. The tiler stops with a message naming the group when both inner dimensions of the ring would pass 40 µm, because a device in the middle would then lie more than 20 µm from the ring, the latch-up reach of LU.a and LU.b. Every group of this sizing fits in one column.
+- A resistor group is a serpentine of segments joined by Metal1 heads, with a dummy segment at each end whose two heads are tied to the ptap ring (vss).
+- A capacitor group is a near-square grid of cmim units with both plates joined, each plate stepped down to its Metal2 pin.
+- A plan entry that names an unknown leaf cell, or a leaf with no view, stops the tiler with a message naming the group.
+
+| Cell | Contents | Pins besides the rail | Width × height (µm) | Area (µm²) |
+|---|---|---|---|---|
+| core_resistor_group | 26 rhigh segments and 2 dummies | s2, vss | 44.06 × 25.06 | 1104.1 |
+| ctat_stack_group | 12 NMOS in series | d3, g3, vss | 12.06 × 45.06 | 543.4 |
+| ctat_follower_group | 2 NMOS in series | d4, d3, g3, vss | 12.06 × 15.06 | 181.6 |
+| ctat_resistor_group | 90 rppd segments and 2 dummies | g3, vss | 140.06 × 105.06 | 14714.7 |
+| ctat_core_copy_group | 4 PMOS in series | d3, g1, vdd | 16.48 × 15.48 | 255.1 |
+| ctat_compensation_group | 40 cmim units, 8 × 5 | d3, vss | 89.60 × 59.80 | 5358.1 |
+| core_ctat_copy_group | 8 PMOS in series | n1, d4, vdd | 16.48 × 23.48 | 387.0 |
+| startup_sense_group | 8 PMOS in series | su, pb, vdd | 16.48 × 23.48 | 387.0 |
+| startup_sink_group | 8 NMOS in parallel | su, vss, x2 | 12.06 × 33.06 | 398.7 |
+| startup_hold_group | 1 cmim unit | su, vss | 11.20 × 15.00 | 168.0 |
+| startup_pull_group | 1 PMOS | n1, su, g1, vdd | 16.48 × 9.48 | 156.2 |
+| startup_push_group | 3 PMOS in series | d3, su, vdd | 16.48 × 13.48 | 222.2 |
+| sink_ptat_group | 4 NMOS in series | pb, n1, vss | 12.06 × 21.06 | 254.0 |
+| sink_ctat_group | 27 NMOS in series | pb, g3, vss | 12.06 × 91.06 | 1098.2 |
+| filter_resistor_group | 76 rhigh segments and 2 dummies | pb, pf, vss | 120.06 × 25.06 | 3008.7 |
+| filter_capacitor_group | 20 cmim units, 5 × 4 | pf, vdd | 56.00 × 48.60 | 2721.6 |
+
+## Matched arrays
+
+The devices that must match are placed together in four array cells, tiled from the leaf cells by beibias/layout/arrays.tcl. The counts come from the tiler's plan, which `beibias groups` writes from the sizing, so another sizing gives other arrays where it fits the pattern. Where it does not (outputs other than single stacks of four, a core block that is not square around M1, mirror counts that are unequal or odd), the build stops with a message that names the array.
+
+`make arrays` writes the plan, builds the four cells in Magic into build/groups (GDS, .mag and a .placement record) and copies each GDS to build/gds, where signoff reads it. The schematics are the generated cells/*_array.spice.
+
+As in the test tiles, every finger lies along x with its gate strap on top, and the fingers of a row are stacked in y at a pitch of 2 µm (PMOS) or 3 µm (NMOS). Every finger instance in the .mag is named after its netlist instance without the leading x (output3_2, line_diode_5, core_nmos_wide_4), and the dummies are dummy_1, dummy_2 and so on. Some fingers are mirrored left to right so that a stack can turn back, which shows as a transform with −1 in the .mag. The .placement file gives the centre of every channel in µm, one instance a line.
+
+## Output array
+
+The eight outputs and the bias-line diode share two rows of 21 slots, with a pmos_dummy below slot 1 and above slot 21 in both rows, inside one ntap ring. Output K takes slots K and 22 − K in both rows, so its centroid lies on the centre of the array in both axes. The diode takes the five middle slots of both rows. Its nine fingers leave one slot free, and we put a dummy at the middle slot of the right row, which keeps the diode's centroid on the centre along the rows and moves it 0.65 µm toward the left row, one eighteenth of the 11.68 µm between the rows.
+
+| Slot | Left row | Right row |
+|---|---|---|
+| 22 | dummy_4 | dummy_5 |
+| 22 − K (K = 1 to 8) | outputK_4 | outputK_3 |
+| 13 | line_diode_7 | line_diode_8 |
+| 12 | line_diode_6 | line_diode_9 |
+| 11 | line_diode_5 | dummy_3 |
+| 10 | line_diode_4 | line_diode_3 |
+| 9 | line_diode_1 | line_diode_2 |
+| K (K = 1 to 8) | outputK_1 | outputK_2 |
+| 0 | dummy_1 | dummy_2 |
+
+Each output runs from the ring through finger 1 on the left, across the middle to finger 2, up its own Metal2 track right of the right row to finger 3, across again to finger 4, and down its own Metal2 track left of the left row to its pin. The diode snakes through its slots with short Metal1 joins, and its last finger has its drain tied to its own gate. The gates of the outputs (pf) and of the diode (pb) have one Metal2 spine over each row, with a via on each strap of their own net, and the spines of both rows are joined on Metal3 over the bottom dummies.
+
+| Pin | Net |
+|---|---|
+| pf | gates of the outputs |
+| vdd | sources, ring and bulk |
+| out1 to out8 | output drains |
+| pb | gates and last drain of the diode |
+
+## Core NMOS array
+
+M1 (core_nmos_diode) sits in the centre of a block of three by three fingers, and the eight fingers of M2 (core_nmos_wide) surround it. The block's columns alternate in direction, so the channel between the first and second column carries drains (x2) and the one between the second and third carries sources (s2), beside the line from M1's source to the rail. The cascode's eight fingers stand in a row of their own on the right, with sources on the x2 track of the block's right channel and drains on their own track (g1). Every column has a dummy at each end, tied to the ptap ring, which is vss and the bulk. The tracks of one net and the gate spines of the block (n1) are joined on Metal3 below the block.
+
+| Pin | Net |
+|---|---|
+| n1 | gate of M1 and M2, drain of M1 |
+| vss | source of M1, ring and bulk |
+| x2 | drain of M2, source of the cascode |
+| s2 | source of M2 |
+| g1 | drain of the cascode |
+| d3 | gate of the cascode |
+
+## PMOS mirrors
+
+core_mirror_array and ctat_mirror_array each place the copy and the diode in one column as copy, diode, diode, copy, with a pmos_dummy at both ends, inside an ntap ring. The sources go left to the ring, the copy drains to a Metal2 track on the right, and the diode drains to their own gate straps, which one Metal1 spine joins.
+
+| Cell | Gate and diode drain | Copy drain | Rail |
+|---|---|---|---|
+| core_mirror_array | g1 | n1 | vdd |
+| ctat_mirror_array | d4 | d3 | vdd |
+
+
+## Checks of our own
+
+- `beibias guard-check` (rules/guard_check.py in KLayout's Python) finds every MOS gate (GatPoly over Activ) in a GDS and holds it inside a closed ring of its own tap kind: ntap (Activ in NWell without pSD) around a gate in NWell, ptap (Activ under pSD outside NWell) around a gate outside it. A ring is closed when its merged tap shapes form a polygon with a hole that holds the gate. Planted layouts in tests/cases/guard_check, written by small KLayout scripts at test time, fail for a missing segment, a gap of one grid step, pieces that meet only at a corner, the wrong tap kind and a device beside its ring.
+- `beibias centroid-check` (rules/centroid.tcl) reads the output array's .mag, puts every finger at the centre of its box under its transform and holds the centroid of every output's fingers within one finger pitch of the centre of all fingers and dummies, in both axes. The finger pitch is the least spacing of neighbouring fingers along a row or a column, 2 µm here. Planted .mag files in tests/cases/centroid fail for one finger moved, and two outputs with unequal offsets name the worse one in either order.
+
+`make test` runs both on the built cells. Run by hand in main on the cells of this sizing (`make guard-check centroid-check`), the guard check passed on all 16 cells with MOS devices (tiles, groups and arrays) and left out the 9 without, and every output of the array lies on the array's centre (offset 0.000 µm).
+
+## Sign-off and area
+
+`signoff run signoff/bias100n.toml --only lock,rebuilt,drc,lvs,pex` in main passes drc, lvs (pins and device sizes) and pex on the five tiles, the four arrays and the 16 group cells, 25 cells in 16 s of checks, and holds the 20 group schematics equal to the ones just built. The areas are that run's area figures.
+
+| Cell | Width × height (µm) | Area (µm²) | Devices in LVS |
+|---|---|---|---|
+| output_array | 36.48 × 50.24 | 1832.8 | 41 |
+| core_nmos_array | 36.06 × 34.03 | 1227.1 | 17 |
+| core_mirror_array | 16.48 × 16.24 | 267.6 | 4 |
+| ctat_mirror_array | 16.48 × 16.24 | 267.6 | 4 |
+
+The 16 group cells take 30,959 µm² and the four arrays 3,595 µm², 34,554 µm² in all before placement and routing. The architecture estimated about 27,000 µm² of devices and 35,000 to 45,000 µm² with rings, dummies and channels. R2 (ctat_resistor_group, 14,715 µm²) and the two capacitor arrays (8,080 µm²) take two thirds of it, and the cells alone are already above the 20,000 µm² of the stretch row.
+
+![Output array](pictures/output_array.png)
+
+The picture is generated by beibias/layout/picture.py from build/gds/output_array.gds (`make pictures`).
+
+## Tests
+
+tests/arrays.test holds the slot map of the output array without Magic (mirrored pairs, every slot used once, one series path for the diode at nine, ten and seven fingers) and stops on outputs of three or five fingers, unequal mirror counts in both orders, a missing plan and a garbled one. It also builds the four arrays from a plan of the committed sizing and from one with outputs of three fingers, which must stop with the array's name. tests/groups.test holds the devices and instance lines of all group schematics together equal to those of the block netlist, also for a sizing with one more finger in series, and every group cell in signoff's library list. tests/groups_layout.test builds four plain groups in Magic and counts their extracted devices, dummies and pins, folds a 14 × 4 group into four columns, and stops on a group too large for its ring, an unknown leaf, a leaf without a view, a garbled plan and a missing one.
