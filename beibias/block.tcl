@@ -352,7 +352,7 @@ proc beibias::block::branch_fingers {sizing} {
         set entry [dict get $sizing devices $name]
         set parallel [dict get $entry parallel]
         for {set branch 1} {$branch <= $parallel} {incr branch} {
-            lappend fingers [list $name [beibias::netlist::tag $name $branch 1 $parallel [dict get $entry series]]]
+            lappend fingers [list $name [beibias::leaf::tag $name $branch 1 $parallel [dict get $entry series]]]
         }
     }
     return $fingers

@@ -43,10 +43,10 @@ proc beibias::blocknoise::groups {sizing} {
         set tags {}
         for {set branch 1} {$branch <= $parallel} {incr branch} {
             for {set step 1} {$step <= $series} {incr step} {
-                lappend tags [beibias::netlist::tag $stack $branch $step $parallel $series]
+                lappend tags [beibias::leaf::tag $stack $branch $step $parallel $series]
             }
         }
-        set drain_tag [beibias::netlist::tag $stack 1 $series $parallel $series]
+        set drain_tag [beibias::leaf::tag $stack 1 $series $parallel $series]
         lappend groups [dict create name $stack kind $kind drain $drain source $source \
             series $series parallel $parallel tags $tags drain_tag $drain_tag]
     }

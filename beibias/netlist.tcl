@@ -142,7 +142,7 @@ proc beibias::netlist::instances {name kind terminals entry {suffix ""}} {
     for {set branch 1} {$branch <= $parallel} {incr branch} {
         set low $source
         for {set step 1} {$step <= $series} {incr step} {
-            set tag [tag $name$suffix $branch $step $parallel $series]
+            set tag [beibias::leaf::tag $name$suffix $branch $step $parallel $series]
             set high [expr {$step == $series ? $drain : "${name}${suffix}_${branch}_${step}"}]
             switch -- $kind {
                 pmos - nmos {
@@ -202,18 +202,6 @@ proc beibias::netlist::text {sizing {opens {}} {title ""}} {
     return "[join $lines \n]\n"
 }
 
-# Instance name of one finger, as 'instances' writes it.
-proc beibias::netlist::tag {name branch step parallel series} {
-    set tag $name
-    if {$parallel > 1} {
-        append tag _$branch
-    }
-    if {$series > 1} {
-        append tag _$step
-    }
-    return $tag
-}
-
 # The drain-side finger of every branch of every MOS stack, as
 # {stack tag kind}; the outputs are stacks output1 to output8.
 proc beibias::netlist::drain_fingers {sizing} {
@@ -237,7 +225,7 @@ proc beibias::netlist::drain_fingers {sizing} {
         }
         foreach stack $stacks {
             for {set branch 1} {$branch <= $parallel} {incr branch} {
-                lappend list [list $stack [tag $stack $branch $series $parallel $series] $kind]
+                lappend list [list $stack [beibias::leaf::tag $stack $branch $series $parallel $series] $kind]
             }
         }
     }

@@ -85,18 +85,6 @@ proc beibias::tile::require_leaves {cells} {
     }
 }
 
-# Instance name of one finger, as the netlist writes it without the x.
-proc beibias::tile::tag {device branch step parallel series} {
-    set tag $device
-    if {$parallel > 1} {
-        append tag _$branch
-    }
-    if {$series > 1} {
-        append tag _$step
-    }
-    return $tag
-}
-
 # PINS
 # Pins leave on Metal2 at the bottom edge. Each wire is {net left right top};
 # the first wire of a net becomes its pin and runs to the edge. Wires of the
@@ -237,7 +225,7 @@ proc beibias::tile::mos_group {name kind device series parallel terminals rail t
         set names {}
         for {set b 0} {$b < $count} {incr b} {
             for {set k 0} {$k < $series} {incr k} {
-                lappend names [tag $device [expr {$first + $b + 1}] [expr {$k + 1}] $parallel $series]
+                lappend names [beibias::leaf::tag $device [expr {$first + $b + 1}] [expr {$k + 1}] $parallel $series]
             }
         }
         lappend names dummy_[expr {2 * $c + 1}] dummy_[expr {2 * $c + 2}]
@@ -296,7 +284,7 @@ proc beibias::tile::resistor_group {name cell device count terminals rail tap} {
     # segments and dummies
     place $cell 0 0 0 dummy_1
     for {set i 1} {$i <= $count} {incr i} {
-        place $cell [expr {$i * $pitch}] 0 0 [tag $device 1 $i 1 $count]
+        place $cell [expr {$i * $pitch}] 0 0 [beibias::leaf::tag $device 1 $i 1 $count]
     }
     set last [expr {($count + 1) * $pitch}]
     place $cell $last 0 0 dummy_2
@@ -361,7 +349,7 @@ proc beibias::tile::cmim_group {name device count terminals} {
     for {set u 0} {$u < $count} {incr u} {
         set i [expr {$u % $columns}]
         set j [expr {$u / $columns}]
-        place cmim_unit [expr {$i * $pitch}] [expr {$j * $pitch}] 0 [tag $device [expr {$u + 1}] 1 $count 1]
+        place cmim_unit [expr {$i * $pitch}] [expr {$j * $pitch}] 0 [beibias::leaf::tag $device [expr {$u + 1}] 1 $count 1]
     }
 
     # top plate

@@ -50,3 +50,15 @@ proc beibias::leaf::segment {cell} {
     dict set unit top_head [list [expr {$length + 0.15}] [expr {$length + 0.41}]]
     return $unit
 }
+
+# Instance name of one finger, segment or unit, without the x of the netlist.
+proc beibias::leaf::tag {name branch step parallel series} {
+    set tag $name
+    if {$parallel > 1} {
+        append tag _$branch
+    }
+    if {$series > 1} {
+        append tag _$step
+    }
+    return $tag
+}

@@ -93,7 +93,7 @@ core_mirror_array and ctat_mirror_array each place the copy and the diode in one
 - `beibias guard-check` (rules/guard_check.py in KLayout's Python) finds every MOS gate (GatPoly over Activ) in a GDS and holds it inside a closed ring of its own tap kind: ntap (Activ in NWell without pSD) around a gate in NWell, ptap (Activ under pSD outside NWell) around a gate outside it. A ring is closed when its merged tap shapes form a polygon with a hole that holds the gate. Planted layouts in tests/cases/guard_check, written by small KLayout scripts at test time, fail for a missing segment, a gap of one grid step, pieces that meet only at a corner, the wrong tap kind and a device beside its ring.
 - `beibias centroid-check` (rules/centroid.tcl) reads the output array's .mag, puts every finger at the centre of its box under its transform and holds the centroid of every output's fingers within one finger pitch of the centre of all fingers and dummies, in both axes. The finger pitch is the least spacing of neighbouring fingers along a row or a column, 2 µm here. Planted .mag files in tests/cases/centroid fail for one finger moved, and two outputs with unequal offsets name the worse one in either order.
 
-`make test` runs both on the built cells. Run by hand in main on the cells of this sizing (`make guard-check centroid-check`), the guard check passed on all 16 cells with MOS devices (tiles, groups and arrays) and left out the 9 without, and every output of the array lies on the array's centre (offset 0.000 µm).
+`make test` runs both on the built cells. Run in main with `make guard-check centroid-check` on the cells of this sizing, the guard check passed on all 16 cells with MOS devices (tiles, groups and arrays) and left out the 9 without, and every output of the array lies on the array's centre (offset 0.000 µm).
 
 ## Sign-off and area
 
