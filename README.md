@@ -77,3 +77,5 @@ signoff is the sign-off of the project. It runs the kit's DRC and LVS decks, ext
 A clean clone of commit 5b7f845 in a sibling folder, run as `HOME=$(mktemp -d) CI=true bash .ci/run` on this 8-core machine, took 975 s in all. The sweeps and tables took 370.7 s of it (2340 decks), the device noise check 3.2 s, the block noise check 31.0 s, the block check 90.8 s, signoff's spec runs on the block's schematic 164 s, its DRC of the five tiles 15 s and its two planted faults 270 s.
 
 The clean-clone CI of commit 73fd7da, with the sweep grid of 3570 decks and the sizing, stopped at signoff's rebuilt check on a netlist header that named the sizing's folder (mended in the next commit). Up to there the sweeps and tables took 798.2 s, the sizing 132.7 s (run twice, once by `make` and once by `make test`, since mended), the tcltest suites 375 cases, the device noise check 3.1 s, the block noise check 36.2 s, the block check 86.7 s and signoff's spec runs 124 s.
+
+The clean-clone CI of commit e066185, which added the start-up bench, its check and the two start-up and resistor faults, ended at the drift check (listed as a miss since) after 3063 s on a machine shared with three layout jobs. The tables took 98.5 s (the sweeps were taken from the run before), the block check 251.6 s, the start-up check 105.8 s, signoff's spec runs 639 s and its four planted faults 946 s.
