@@ -9,7 +9,8 @@ The tool runs in tclsh 8.6 with tcllib, and its layout part in Magic's Tcl shell
 | Command | What it does |
 |---|---|
 | `make` | builds the device tables when they are missing, sizes the block from design/bias100n.tcl into build/size, paints the leaf cells, tiles the test tiles, the group cells and the matched arrays of the sizing, writes their GDS under build/gds and writes the block's netlist and the group schematics from the sizing to build/cells |
-| `make arrays` | writes the tiler's plan and the group schematics from design/bias100n.sizing and builds the four matched arrays in Magic, with their GDS under build/gds (doc/layout.md) |
+| `make groups` | writes the group schematics and the tiler's plan from the sizing and builds every plain group cell in Magic, with its GDS under build/gds (doc/layout.md) |
+| `make arrays` | builds the four matched arrays in Magic from the plan that `make groups` writes, with their GDS under build/gds (doc/layout.md) |
 | `make tables` | when build/tables is missing, sweeps both devices over corners, temperatures, drain voltages and geometries and writes the gm/ID and noise tables under build/tables (doc/tables.md) |
 | `make check-noise` | predicts the drain-current noise of every case in tests/cases/noise_devices from the tables and holds it against a direct ngspice .noise run within a factor of 1.3, then does the same for every device of the block against ngspice's breakdown of its output noise, and the whole chain within 1.3 (doc/noise_check.md) |
 | `make check-trnoise` | runs the block in a transient with seeded noise sources of its largest devices' densities, outside CI, and fails when the rms output current is more than 20 % from the .noise figure over 316 Hz to 10 kHz (doc/noise_check.md) |
@@ -17,7 +18,7 @@ The tool runs in tclsh 8.6 with tcllib, and its layout part in Magic's Tcl shell
 | `make check-startup` | runs the start-up bench and the dc bench at tt, 1.2 V and at ss_wcs_cold, 1.08 V with the outputs at 0.4 V, and fails when the final current of the ramp case is more than 1 % from the dc bench's, output by output (doc/bias100n.md) |
 | `make guard-check` | runs the guard-ring check on every GDS under build/gds and fails when a MOS device does not lie inside a closed ring of its own tap kind (ntap around PMOS, ptap around NMOS). A GDS without a MOS device is named and left out |
 | `make centroid-check` | reads build/groups/output_array.mag and fails when the centroid of an output's fingers is more than one finger pitch from the array's centre in x or y, or when an output finger of cells/bias100n.spice is missing from the array |
-| `make test` | builds as `make` and `make tables` do, runs the tcltest suites (tests/all.tcl), the noise checks, the block check, the start-up check, `signoff run signoff/bias100n.toml`, the spread and mismatch checks on its report, the drift check and the comparison of the sizing's predictions with the benches |
+| `make test` | builds as `make` and `make tables` do, runs the tcltest suites (tests/all.tcl), the noise checks, the block check, the start-up check, the guard-ring and centroid checks, `signoff run signoff/bias100n.toml`, the spread and mismatch checks on its report, the drift check (a listed miss while the tempco bench prints no drift) and the comparison of the sizing's predictions with the benches |
 | `make probes` | runs the short decks of benches/probes, whose figures the notes in doc/ quote |
 | `make characterise` | runs 300 mismatch samples of the mc bench at tt, outside CI, and fails when their σ exceeds 0.7 % (doc/bias100n.md) |
 | `make crossings` | runs the dc bench, outside CI, at every process against every resistor and capacitor corner, at −40 and 125 °C, 1.08 and 1.32 V and the outputs at 0.2 and 0.6 V (360 runs), writes build/crossings/crossings.csv and report.md, and fails when an output is outside the 60 to 160 nA of the iout row (doc/bias100n.md) |
