@@ -111,8 +111,7 @@ proc beibias::startup::check {netlist limits folder {workers 0}} {
         set final [lmap pair [dict get $startup ramp] {lindex $pair 1}]
         lassign [worst_ratio $final $dc] ratio output
         lappend rows [dict create corner $name vdd [dict get $chosen $name vdd] \
-            final $final dc $dc ratio $ratio output $output agrees [agrees $ratio] \
-            settle [lmap pair [concat {*}[dict values $startup]] {lindex $pair 0}]]
+            final $final dc $dc ratio $ratio output $output agrees [agrees $ratio]]
     }
     return $rows
 }
