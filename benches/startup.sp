@@ -45,8 +45,10 @@ set num_threads=1
 
 * TRANSIENT
 * A maximum step of 1 us stops with "timestep too small" at g1 during the
-* ramp, so the step is held to 0.1 us.
-tran 0.1u 1m 0 0.1u
+* ramp, so the step is held to 0.25 us, which runs at every corner with the
+* start-up branch in place and opened. The forced case keeps 600 us after
+* its release, so a settling past the row's 500 us still shows.
+tran 0.25u 0.8m 0 0.25u
 
 let last = length(time) - 1
 let index = vector(length(time))

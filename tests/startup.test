@@ -65,9 +65,9 @@ proc finals {run case} {
     return [lmap pair [dict get $::results $run $case] {format %.4g [lindex $pair 1]}]
 }
 
-# Within one step of the transient, 0.1 us.
+# Within one step of the transient, 0.25 us.
 proc near {value expected} {
-    return [expr {abs($value - $expected) <= 0.1}]
+    return [expr {abs($value - $expected) <= 0.25}]
 }
 
 # SETTLING ON STAND-IN WAVEFORMS

@@ -80,3 +80,5 @@ A clean clone of commit 5b7f845 in a sibling folder, run as `HOME=$(mktemp -d) C
 The clean-clone CI of commit 73fd7da, with the sweep grid of 3570 decks and the sizing, stopped at signoff's rebuilt check on a netlist header that named the sizing's folder (mended in the next commit). Up to there the sweeps and tables took 798.2 s, the sizing 132.7 s (run twice, once by `make` and once by `make test`, since mended), the tcltest suites 375 cases, the device noise check 3.1 s, the block noise check 36.2 s, the block check 86.7 s and signoff's spec runs 124 s.
 
 The clean-clone CI of commit e066185, which added the start-up bench, its check and the two start-up and resistor faults, ended at the drift check (listed as a miss since) after 3063 s on a machine shared with three layout jobs. The tables took 98.5 s (the sweeps were taken from the run before), the block check 251.6 s, the start-up check 105.8 s, signoff's spec runs 639 s and its four planted faults 946 s.
+
+The clean-clone CI of commit 3ac5f42, with the group cells, the arrays and their checks, passed in 3435 s on a quiet machine: sweeps 612.4 s, tables 87.9 s, sizing 145.9 s, 511 tcltest cases, block noise check 45.9 s, block check 178.6 s, start-up check 78.5 s, signoff's drc, lvs and pex of 25 cells 41 s, its spec runs 576 s and its five planted faults 1572 s. signoff runs a fault's simulations on one core, one after another, and the 21 start-up runs of the startup_open fault took most of that time, so the start-up bench was shortened to 0.8 ms with a step of at most 0.25 µs, 2.2 times faster at the same settling times within 0.8 µs (doc/bias100n.md).

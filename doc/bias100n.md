@@ -131,24 +131,24 @@ The drift check of `make test` (`beibias drift`) therefore has no swept figure t
 
 ### Start-up bench
 
-The startup bench (benches/startup.sp) holds two copies of the block on one supply, which ramps from 0 V to vdd in 10 µs, with every output held as in the dc bench. The first copy is the ramp case. In the second, switches of the bench hold g1 and d4 at vdd and n1, d3 and g3 at 0 V until 200 µs, and then open. The bench reads the five nets just before the release, and where one is more than 10 mV from its forced value it prints that case's final currents as 0. The transient runs to 1 ms with a step of at most 0.1 µs. settle_us is the time after which an output stays within 5 % of its current at 1 ms, counted from the start of the ramp or from the release, with the band crossing interpolated between the two points around it. At ss_wcs_cold, 1.08 V a run to 3 ms moved no output by more than 0.001 % after 1 ms.
+The startup bench (benches/startup.sp) holds two copies of the block on one supply, which ramps from 0 V to vdd in 10 µs, with every output held as in the dc bench. The first copy is the ramp case. In the second, switches of the bench hold g1 and d4 at vdd and n1, d3 and g3 at 0 V until 200 µs, and then open. The bench reads the five nets just before the release, and where one is more than 10 mV from its forced value it prints that case's final currents as 0. The transient runs to 0.8 ms with a step of at most 0.25 µs. settle_us is the time after which an output stays within 5 % of its current at 0.8 ms, counted from the start of the ramp or from the release, with the band crossing interpolated between the two points around it. At ss_wcs_cold, 1.08 V a run to 3 ms moved no output by more than 0.001 % after 1 ms, and the forced case ends 0.05 % below its value at 1 ms. A step of at most 0.1 µs and a run to 1 ms, used first, gave settling times within 0.8 µs of these at every corner and took 2.2 times as long, which signoff's planted start-up fault, whose 21 runs go one after another, could not afford in CI.
 
-From `signoff sim signoff/bias100n.toml startup --schematic -j 7` on this sizing (5 min 21 s), the worst of the three supplies and eight outputs at each corner:
+From `signoff sim signoff/bias100n.toml startup --schematic -j 6` on this sizing (2 min 7 s), the worst of the three supplies and eight outputs at each corner:
 
 | Corner | Ramp case settling (µs) | Forced case settling (µs) | Least final current (nA) |
 |---|---|---|---|
-| tt | 234.8 | 207.4 | 91.15 |
-| ss_wcs_cold | 325.4 | 319.6 | 88.23 |
-| ff_bcs_hot | 137.0 | 143.0 | 109.92 |
-| ff_wcs_hot | 199.5 | 153.6 | 74.16 |
-| ss_bcs_cold | 228.8 | 221.7 | 117.61 |
-| sf | 228.6 | 209.7 | 93.51 |
-| fs | 239.9 | 214.7 | 88.24 |
+| tt | 234.7 | 207.3 | 91.14 |
+| ss_wcs_cold | 325.3 | 318.9 | 88.18 |
+| ff_bcs_hot | 137.1 | 143.6 | 109.92 |
+| ff_wcs_hot | 199.5 | 154.0 | 74.16 |
+| ss_bcs_cold | 228.7 | 221.6 | 117.61 |
+| sf | 228.5 | 209.6 | 93.51 |
+| fs | 239.8 | 214.8 | 88.24 |
 
 - The slowest start is at ss_wcs_cold, 1.08 V, 325 µs against the row's 500 µs. At every corner the slowest supply is the lowest, except at ff_bcs_hot.
-- The forced nets were within 0.31 mV of their forced values at the release at every corner and supply, and the two cases end within 0.002 % of each other.
+- The forced nets were within 0.31 mV of their forced values at the release at every corner and supply, and the two cases end within 0.06 % of each other.
 - With the start-up branch opened (tests/faults/startup_open.patch), both cases stay below 0.0001 nA at ss_wcs_cold and ss_bcs_cold at every supply, so signoff's startup_open fault fails the startup_current item there. At 27 °C and 125 °C the block starts without the branch, as in finding C2.
-- `make check-startup` holds the ramp case's final currents against the dc bench at tt, 1.2 V and at ss_wcs_cold, 1.08 V, with the outputs at 0.4 V, within 1 %.`beibias check-startup --workers 2` on this sizing gave ratios of 0.99997 at tt and 0.99998 at ss_wcs_cold (142 s). With the push of two fingers the dc bench ended at 88.877 nA at ss_wcs_cold against 88.231 nA of the ramp, a ratio of 0.9927, although the push is off at the operating point and the transient did not move. This is the step dependence of the dc bench's end point at the cold slow corners (Simulation notes).
+- `make check-startup` holds the ramp case's final currents against the dc bench at tt, 1.2 V and at ss_wcs_cold, 1.08 V, with the outputs at 0.4 V, within 1 %. `beibias check-startup --workers 4` on this sizing gave ratios of 0.99997 at tt and 0.99996 at ss_wcs_cold (38 s). With the push of two fingers the dc bench ended at 88.877 nA at ss_wcs_cold against 88.231 nA of the ramp, a ratio of 0.9927, although the push is off at the operating point and the transient did not move. This is the step dependence of the dc bench's end point at the cold slow corners (Simulation notes).
 
 ## Sizing
 
