@@ -26,6 +26,24 @@ sforce_g3 xforced.g3 0 release 0 force
 vrelease release 0 pwl(0 1 200u 1 200.01u 0)
 .model force sw vt=0.5 vh=0.1 ron=100 roff=1e15
 
+* STEP PACING
+* Three sines 120 deg apart, each on an isolated capacitor, hold the
+* transient's step to 0.25 us through the ramp and the start-up (0 to
+* 100 us) and through the forced case's start-up (200 to 300 us), and let it
+* grow to 4 us elsewhere. A longer step in those windows can put a NaN into
+* one Newton iterate of the starting loops, and ngspice then retries every
+* shorter step from that iterate until the step is too small. The pace comes
+* from the truncation error of the capacitors, so it holds for the default
+* trtol and reltol only. The second window opens on the release, because its
+* corner is a time point, and a pace that starts between two long steps is
+* not seen.
+bpace1 pace1 0 v = (time < 100u || (time >= 200u && time < 300u)) ? sin(2*pi*560k*time) : 0
+cpace1 pace1 0 1p
+bpace2 pace2 0 v = (time < 100u || (time >= 200u && time < 300u)) ? sin(2*pi*560k*time + 2*pi/3) : 0
+cpace2 pace2 0 1p
+bpace3 pace3 0 v = (time < 100u || (time >= 200u && time < 300u)) ? sin(2*pi*560k*time + 4*pi/3) : 0
+cpace3 pace3 0 1p
+
 * OUTPUT LOADS
 * Held at vout, or at the supply while the ramp is below it.
 bhold hold 0 v = min({vout}, v(vdd))
@@ -50,11 +68,9 @@ vforced8 forced8 hold 0
 set num_threads=1
 
 * TRANSIENT
-* A maximum step of 1 us stops with "timestep too small" at g1 during the
-* ramp, so the step is held to 0.25 us, which runs at every corner with the
-* start-up branch in place and opened. The forced case keeps 600 us after
-* its release, so a settling past the row's 500 us still shows.
-tran 0.25u 0.8m 0 0.25u
+* The forced case keeps 600 us after its release, so a settling past the
+* row's 500 us still shows.
+tran 0.25u 0.8m 0 4u
 
 let last = length(time) - 1
 let index = vector(length(time))

@@ -6,7 +6,9 @@ set folder [scratch startup]
 # The bench's own control section, with PWL currents in place of the two
 # blocks' outputs and voltage sources on the forced nets. Each output rises
 # to 100 nA by 50 us, or by 50 us after the release in the forced case, so
-# it enters the 5 % band at 47.5 us.
+# it enters the 5 % band at 47.5 us. The currents are copied from PWL voltage
+# sources, because ngspice put a time point on every corner of those but not
+# on every corner of a PWL current, and the bench's step reaches 4 us.
 proc control_section {} {
     set text [beibias::read_file benches/startup.sp]
     set start [string first "\n.control" $text]
@@ -32,7 +34,8 @@ proc standin {name {waves {}} {nets {}} {left_out {}}} {
             if {[dict exists $waves $source]} {
                 set wave [dict get $waves $source]
             }
-            lappend lines "i$source 0 $source $wave" "v$source $source 0 0"
+            lappend lines "vwave_$source wave_$source 0 $wave" "g$source 0 $source wave_$source 0 1" \
+                "v$source $source 0 0"
         }
     }
     set deck [file join $::folder decks $name.sp]
@@ -65,7 +68,7 @@ proc finals {run case} {
     return [lmap pair [dict get $::results $run $case] {format %.4g [lindex $pair 1]}]
 }
 
-# Within one step of the transient, 0.25 us.
+# Within 0.25 us.
 proc near {value expected} {
     return [expr {abs($value - $expected) <= 0.25}]
 }
