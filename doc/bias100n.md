@@ -56,9 +56,21 @@ startup_push is three fingers in series. With two, the push drove d3 to about 1 
 
 The VGS/R2 loop has 42 to 50 dB of gain at DC. Its second pole is at g3, where the stack and the CTAT sink (39 fingers in all) load the follower. In short runs of the schematic outside CI, with a stack of 6 fingers and a follower of two fingers in parallel, 10 cmim units on d3 left a least phase margin of 34° and 20 units 57.5°. The stack of 12 fingers in series, the CTAT sink of 30 and a follower of two fingers in series then brought 20 units down to 20.5°, and 40 units (6.06 pF) gave 52.4°. With the CTAT sink of 27 that `beibias size` chose, 40 units give 54.6°. The loop is broken at the follower's gate by a series source, which keeps the op, and runs at every corner at −40, 27 and 125 °C with all the block's own loads on it.
 
-After layout the loop cannot be broken, because the extracted netlist is flat and splits d3 into pieces. The step bench (benches/step.sp) therefore holds it on whatever netlist signoff gives it. The supply ramps from 0 V in 10 µs, and at 700 µs, well after the slowest start-up (331 µs), a current source steps 0.2 nA into the labelled net d3. The bench takes the overshoot of g3 over its settled level, turns it into the damping of a pole pair and that into the phase margin of the loop gain that closes it. It prints no margin when either 100 µs window before the step or at the end drifts by more than 5 % of the step, and it gives a response without overshoot the margin of damping 1 (76.3°), the least that such a response can have. Our own row phase_margin in signoff/bias100n.toml holds it to 45° at every corner at −40, 27 and 125 °C.
+After layout the loop cannot be broken, because the extracted netlist is flat and splits d3 into pieces. The step bench (benches/step.sp) therefore holds it on whatever netlist signoff gives it. It starts from the operating point of the dc bench, the end of a dc sweep of the supply from 0 V in steps of 10 mV, and runs the step alone. ngspice does not start a transient's op from the last solution of a sweep before it. At tt, 27 °C the op after the sweep took the same 1792 iterations (gmin stepping, then source stepping) as without the sweep, and at ss_wcs_cold, −40 °C it failed and fell back to the transient op, which ended in the zero-current state. Bench switches therefore hold the ten labelled nets (g1, n1, x2, s2, d3, g3, d4, pb, pf, su) at their voltages from the end of the sweep through the transient's op and open at 1 µs. Their release source is at 0 V in the dc analysis, so they are open during the sweep. At 150 µs a current source steps 0.2 nA into the labelled net d3, and the run ends at 450 µs with a step of at most 0.5 µs. The bench takes the overshoot of g3 over its settled level, turns it into the damping of a pole pair and that into the phase margin of the loop gain that closes it. It prints no margin when g3 at the start of the transient is more than 1 mV from the end of the sweep, when output 1 is more than 0.1 % from it, or when either pair of 50 µs windows before the step (50 to 100 and 100 to 150 µs) or at the end (350 to 400 and 400 to 450 µs) drifts by more than 5 % of the step. It gives a response without overshoot the margin of damping 1 (76.3°), the least that such a response can have. Our own row phase_margin in signoff/bias100n.toml holds it to 45° at every corner at −40, 27 and 125 °C. Until commit 5e73c88 the bench ramped the supply from 0 V in 10 µs and stepped at 700 µs, with a step of at most 0.25 µs over 1 ms.
 
-On the schematic, `make check-step` runs the same bench at those 21 points and holds each margin within 10° of the loop-gain run of check-block. In `signoff sim signoff/bias100n.toml step --schematic`, run in main and held against the loop-gain runs of the clean-clone CI of commit a023dd1, the step gives 3.7° to 7.6° more than the loop gain (largest at fs, 125 °C), because the loop has more poles than the pair that the formula assumes. At ff_wcs_hot, 125 °C the response has no overshoot (76.3° against 69.5°). A half-sized capacitor (20 units, the planted fault compensation_cut) gives 20.4° at ss_bcs_cold, −40 °C in one run of the schematic, and on the fault's extracted copy in a `signoff run` in main signoff found 22.7° at ff_bcs_hot, −40 °C, with 19 of the 21 points below 45°.
+On the extracted block of this worktree the margins of the two benches are below, from `signoff sim signoff/bias100n.toml step -j 3` on commit bf21ba0 (before) and 5e73c88 (now), with the machine's load between 7 and 12 on eight cores. Every transient started within 8.2 nV of the sweep's g3 and 0.0045 % of its output 1, and the windows before the step agreed to the printed digits. No margin moved by more than 0.34° (ss_wcs_cold, 125 °C), and the least is 58.86° at ss_bcs_cold, −40 °C, against 58.94° before.
+
+| Corner | −40 °C, before and now (°) | 27 °C, before and now (°) | 125 °C, before and now (°) |
+|---|---|---|---|
+| tt | 63.64, 63.56 | 67.30, 67.23 | 72.62, 72.53 |
+| ss_wcs_cold | 67.22, 67.22 | 70.20, 70.20 | 74.56, 74.23 |
+| ff_bcs_hot | 59.02, 58.95 | 63.59, 63.54 | 70.06, 70.10 |
+| ff_wcs_hot | 67.56, 67.56 | 71.53, 71.53 | 76.35, 76.35 |
+| ss_bcs_cold | 58.94, 58.86 | 62.46, 62.40 | 67.25, 67.25 |
+| sf | 63.49, 63.50 | 67.00, 66.94 | 71.93, 71.93 |
+| fs | 63.71, 63.71 | 67.66, 67.66 | 73.44, 73.44 |
+
+On the schematic, `make check-step` runs the same bench at those 21 points and holds each margin within 10° of the loop-gain run of check-block. In `signoff sim signoff/bias100n.toml step --schematic`, run in main and held against the loop-gain runs of the clean-clone CI of commit a023dd1, the ramped bench gave 3.7° to 7.6° more than the loop gain (largest at fs, 125 °C), because the loop has more poles than the pair that the formula assumes. At ff_wcs_hot, 125 °C its response had no overshoot (76.3° against 69.5°). The bench of commit 5e73c88 (`signoff sim signoff/bias100n.toml step --schematic -j 3` and `beibias check-step` against `beibias check-block --workers 3`, run on tables copied from the clean-clone CI of commit bf21ba0) gives 3.3° to 7.9° more than the loop gain, largest again at fs, 125 °C, and passes. It finds a small overshoot at ff_wcs_hot, 125 °C (74.7°), and the other 20 points moved by at most 0.70° (ff_wcs_hot, 27 °C) from that CI's run of the ramped bench. A half-sized capacitor (20 units, the planted fault compensation_cut) gives 20.4° at ss_bcs_cold, −40 °C in one run of the schematic, and on the fault's extracted copy in a `signoff run` in main signoff found 22.7° at ff_bcs_hot, −40 °C, with 19 of the 21 points below 45°. On a scratch copy with the fault's patch, its layout rebuilt and extracted there, the bench of commit 5e73c88 gives 22.62° (ff_bcs_hot) to 35.96° (ff_wcs_hot) at the seven corners at −40 °C, all below 45°, against 22.70° to 36.04° from the ramped bench on the same copy.
 
 ## Simulated figures
 
@@ -95,6 +107,7 @@ signoff runs every row on the netlist that Magic extracts from the layout with R
 | phase_margin (own row) | at least 45° | 58.4° | 58.9° | ss_bcs_cold, −40 °C |
 
 - The phase_margin row is ours. Its extracted figures are from `signoff run signoff/bias100n.toml` in main with the step bench added, and the clean-clone CI of commit a67dfbf gave the same least margin (58.937° at ss_bcs_cold, −40 °C, spec runs 390 s on eight cores). The schematic's are from `signoff sim signoff/bias100n.toml step --schematic`. Extraction adds 159 fF of wiring to d3, which slows the dominant pole, and only 77 fF to g3 and 89 fF to d4, so the margin rises by 0.3° to 1.0° (ff_wcs_hot at 125 °C has no overshoot on either and stays at 76.3°).
+- The paced start-up bench and the step bench that starts from the dc sweep (commit 5e73c88, runs in this worktree, not in CI) give 331.28 µs, 74.292 nA and 58.86° at the same worst points after extraction, and 57.96° on the schematic (Start-up bench and Compensation).
 - The mc bench takes its operating point at the end of a supply ramp, as the dc bench does, since op failed (gmin stepping, source stepping and the transient op) for one of the 40 samples on the extraction of a CI run. On the extraction in main the ramp gave the same σ of 0.4653 % in 20 s for the 40 samples.
 - The extracted netlist numbers its devices in another order, so the kit draws other mismatch values for the same seeds, and σ moves from 0.511 % to 0.465 %. The formula gives 0.459 %.
 - The worst line change moved from ss_bcs_cold at 125 °C to ss_wcs_cold at −40 °C, where the DC solution is ambiguous by about 1 % (Simulation notes). It is 2.245 % there, and a run in main of the first floorplan gave 2.244 % at the same point.
@@ -157,24 +170,73 @@ The drift check of `make test` (`beibias drift`) therefore has no swept figure t
 
 ### Start-up bench
 
-The startup bench (benches/startup.sp) holds two copies of the block on one supply, which ramps from 0 V to vdd in 10 µs, with every output held as in the dc bench. The first copy is the ramp case. In the second, switches of the bench hold g1 and d4 at vdd and n1, d3 and g3 at 0 V until 200 µs, and then open. The bench reads the five nets just before the release, and where one is more than 10 mV from its forced value it prints that case's final currents as 0. The transient runs to 0.8 ms with a step of at most 0.25 µs. settle_us is the time after which an output stays within 5 % of its current at 0.8 ms, counted from the start of the ramp or from the release, with the band crossing interpolated between the two points around it. At ss_wcs_cold, 1.08 V a run to 3 ms moved no output by more than 0.001 % after 1 ms, and the forced case ends 0.05 % below its value at 1 ms. A step of at most 0.1 µs and a run to 1 ms, used first, gave settling times within 0.8 µs of these at every corner and took 2.2 times as long, which signoff's planted start-up fault, whose 21 runs go one after another, could not afford in CI.
+The startup bench (benches/startup.sp) holds two copies of the block on one supply, which ramps from 0 V to vdd in 10 µs, with every output held as in the dc bench. The first copy is the ramp case. In the second, switches of the bench hold g1 and d4 at vdd and n1, d3 and g3 at 0 V until 200 µs, and then open. The bench reads the five nets just before the release, and where one is more than 10 mV from its forced value it prints that case's final currents as 0. The transient runs to 0.8 ms. Its step is held to 0.25 µs through the ramp and the start-up of the ramp case (0 to 100 µs) and through the forced case's start-up (200 to 300 µs), and may grow to 4 µs elsewhere (Time step, below). settle_us is the time after which an output stays within 5 % of its current at 0.8 ms, counted from the start of the ramp or from the release, with the band crossing interpolated between the two points around it. At ss_wcs_cold, 1.08 V a run to 3 ms moved no output by more than 0.001 % after 1 ms, and the forced case ends 0.05 % below its value at 1 ms. A step of at most 0.1 µs and a run to 1 ms, used first, gave settling times within 0.8 µs of a uniform step of at most 0.25 µs at every corner and took 2.2 times as long, which signoff's planted start-up fault, whose 21 runs go one after another, could not afford in CI. The uniform step of 0.25 µs served until commit 5e73c88.
 
-From `signoff sim signoff/bias100n.toml startup --schematic -j 6` on this sizing (2 min 7 s), the worst of the three supplies and eight outputs at each corner:
+From `signoff sim signoff/bias100n.toml startup --schematic -j 3` on this sizing with the paced bench of commit 5e73c88 (2 min 2 s of CPU for the 21 runs), the worst of the three supplies and eight outputs at each corner. The uniform step of 0.25 µs (`-j 6`, 2 min 7 s) gave the same least currents and settling times within 0.2 µs of these.
 
 | Corner | Ramp case settling (µs) | Forced case settling (µs) | Least final current (nA) |
 |---|---|---|---|
-| tt | 234.7 | 207.3 | 91.14 |
-| ss_wcs_cold | 325.3 | 318.9 | 88.18 |
-| ff_bcs_hot | 137.1 | 143.6 | 109.92 |
-| ff_wcs_hot | 199.5 | 154.0 | 74.16 |
-| ss_bcs_cold | 228.7 | 221.6 | 117.61 |
-| sf | 228.5 | 209.6 | 93.51 |
-| fs | 239.8 | 214.8 | 88.24 |
+| tt | 234.5 | 207.2 | 91.14 |
+| ss_wcs_cold | 325.2 | 318.8 | 88.18 |
+| ff_bcs_hot | 137.1 | 143.4 | 109.92 |
+| ff_wcs_hot | 199.4 | 153.8 | 74.16 |
+| ss_bcs_cold | 228.6 | 221.5 | 117.61 |
+| sf | 228.4 | 209.5 | 93.51 |
+| fs | 239.7 | 214.7 | 88.24 |
 
 - The slowest start is at ss_wcs_cold, 1.08 V, 325 µs against the row's 500 µs. At every corner the slowest supply is the lowest, except at ff_bcs_hot.
 - The forced nets were within 0.31 mV of their forced values at the release at every corner and supply, and the two cases end within 0.06 % of each other.
-- With the start-up branch opened (tests/faults/startup_open.patch), both cases stay below 0.0001 nA at ss_wcs_cold and ss_bcs_cold at every supply, so signoff's startup_open fault fails the startup_current item there. At 27 °C and 125 °C the block starts without the branch, as in finding C2.
-- `make check-startup` holds the ramp case's final currents against the dc bench at tt, 1.2 V and at ss_wcs_cold, 1.08 V, with the outputs at 0.4 V, within 1 %. `beibias check-startup --workers 4` on this sizing gave ratios of 0.99997 at tt and 0.99996 at ss_wcs_cold (38 s). With the push of two fingers the dc bench ended at 88.877 nA at ss_wcs_cold against 88.231 nA of the ramp, a ratio of 0.9927, although the push is off at the operating point and the transient did not move. This is the step dependence of the dc bench's end point at the cold slow corners (Simulation notes).
+- With the start-up branch opened (tests/faults/startup_open.patch), both cases stay below 0.0001 nA at ss_wcs_cold and ss_bcs_cold at every supply, so signoff's startup_open fault fails the startup_current item there. At 27 °C and 125 °C the block starts without the branch, as in finding C2. On a scratch copy with that patch, its layout rebuilt and extracted there, the paced bench ends at 2.2e-5 to 2.5e-5 nA in both cases at ss_wcs_cold and ss_bcs_cold, 1.08 V, and the uniform step of 0.25 µs gave the same, so startup_current fails there with either. The startup_time item passes at those two points with either bench (313.0 and 353.0 µs paced, 328.5 and 337.5 µs before), because a current that stays near zero settles as well. Only the current row catches the fault.
+- `make check-startup` holds the ramp case's final currents against the dc bench at tt, 1.2 V and at ss_wcs_cold, 1.08 V, with the outputs at 0.4 V, within 1 %. `beibias check-startup --workers 4` on this sizing gave ratios of 0.99997 at tt and 0.99996 at ss_wcs_cold (38 s). With the paced bench, `beibias check-startup --workers 1` gave 0.99993 and 0.99995 (27 s). With the push of two fingers the dc bench ended at 88.877 nA at ss_wcs_cold against 88.231 nA of the ramp, a ratio of 0.9927, although the push is off at the operating point and the transient did not move. This is the step dependence of the dc bench's end point at the cold slow corners (Simulation notes).
+
+#### Time step
+
+A uniform step of at most 1 µs, in place of 0.25 µs, stopped with "timestep too small" at 4 of the 21 extracted points and 11 of the 21 schematic points (`signoff sim signoff/bias100n.toml startup -j 3` with the bench's step changed, outside CI). On the extraction it stopped at ss_wcs_cold and ss_bcs_cold at 1.2 and 1.32 V, 35.5 to 45.5 µs into the ramp case, at a node between rppd segments of R2 near vss. On the schematic ngspice named g1, of the ramp case at 29.5 to 60.5 µs at the cold slow corners, and of the forced case 8 to 41 µs after the release at tt, ss_wcs_cold and fs. Every stop falls in the fast part of a start-up, long after the ramp has crossed vout at 3.0 to 3.7 µs. A plain PWL source with its corner where the ramp crosses vout, which gives the same hold as the min() form and makes the corner a time point, stopped at the same time and node (ss_wcs_cold, 1.2 V, extracted), so the corner of the output holds is not the cause.
+
+With `set ngdebug` the schematic run at ss_bcs_cold, 1.2 V reported that g1 was NaN in the Newton iteration at 29.5 µs. After that ngspice retried at every shorter step down to 1.25e-18 s and failed each time, with the iteration limit at 10 or 200, with KLU or Sparse, with trapezoidal, gear or backward Euler integration and with a shunt of 1e12 or 1e15 Ω alike, and the kit's R3 resistors then warned of voltages beyond vmax. In the ngspice source that we read (the analysis and OSDI load routines of the public repository, not the build of ngspice-45 on this machine), a rejected step keeps the last iterate as the start of the next try, and the OSDI models (PSP103 and R3) are evaluated at that iterate rather than at a prediction from the accepted points. One bad iterate in a start-up therefore ends the run. Neither model limits its terminal voltages, and ngspice's node damping did not help.
+
+The safe step depends on the netlist. A uniform step of 0.5 µs ran at all 21 extracted points but stopped at 3 schematic points, and 0.35 µs in the start-up windows stopped at one. The bench therefore keeps 0.25 µs where the loops start and lets the step grow elsewhere. ngspice has one maximum step for the whole run, so three sines 120° apart, each on an isolated 1 pF capacitor, set the pace through their truncation error. In a test deck they held the step to 0.24 to 0.26 µs inside the windows with 39 rejected steps in about 1100, where a sine and a cosine gave 385. The second window opens on the release, because a pace that starts between two steps of 4 µs is not seen. The latest stops seen with longer steps were 60.5 µs into the ramp case and 55.8 µs after the release (schematic, ss_wcs_cold, 1.08 V, at 1 µs and 0.5 µs), so the windows end about 40 µs after them. The outputs themselves rise later, at ss_wcs_cold, 1.08 V from about 90 µs and 290 µs, through steps of up to 4 µs. A start-up that moves out of the windows in another sizing or layout would stop the run with "timestep too small" rather than give a wrong figure.
+
+The table holds the worst of the eight outputs at each point, from `signoff sim signoff/bias100n.toml startup -j 3` on commit bf21ba0 (before) and 5e73c88 (now) in this worktree, on its own extraction, with the machine's load between 7 and 12 on eight cores. The two changes are the largest over both cases and all eight outputs, signed.
+
+| Corner | Supply (V) | Ramp case settling, before and now (µs) | Forced case settling, before and now (µs) | Least final current, before and now (nA) | Largest settling change (µs) | Largest current change (%) |
+|---|---|---|---|---|---|---|
+| tt | 1.08 | 237.38, 237.22 | 212.84, 212.76 | 91.171, 91.168 | −0.16 | −0.004 |
+| tt | 1.2 | 228.86, 228.69 | 208.71, 208.63 | 91.907, 91.903 | −0.17 | −0.005 |
+| tt | 1.32 | 222.23, 222.08 | 205.43, 205.33 | 92.520, 92.514 | −0.15 | −0.006 |
+| ss_wcs_cold | 1.08 | 331.31, 331.28 | 326.95, 326.87 | 88.167, 88.162 | −0.13 | −0.007 |
+| ss_wcs_cold | 1.2 | 313.77, 313.69 | 309.01, 308.89 | 88.984, 88.977 | −0.18 | −0.009 |
+| ss_wcs_cold | 1.32 | 302.56, 302.43 | 297.51, 297.36 | 89.629, 89.623 | −0.18 | −0.011 |
+| ff_bcs_hot | 1.08 | 138.71, 138.67 | 113.53, 113.52 | 110.054, 110.056 | −0.05 | +0.002 |
+| ff_bcs_hot | 1.2 | 136.94, 136.93 | 126.92, 126.85 | 111.129, 111.134 | −0.07 | +0.004 |
+| ff_bcs_hot | 1.32 | 136.42, 136.27 | 152.39, 151.93 | 112.090, 112.080 | −0.51 | −0.032 |
+| ff_wcs_hot | 1.08 | 202.26, 202.13 | 153.40, 153.15 | 74.298, 74.292 | −0.27 | −0.014 |
+| ff_wcs_hot | 1.2 | 198.68, 198.59 | 152.72, 152.68 | 74.993, 75.000 | −0.09 | +0.013 |
+| ff_wcs_hot | 1.32 | 195.94, 195.86 | 162.08, 161.63 | 75.642, 75.638 | −0.45 | −0.028 |
+| ss_bcs_cold | 1.08 | 230.03, 229.94 | 226.49, 226.42 | 117.594, 117.590 | −0.09 | −0.004 |
+| ss_bcs_cold | 1.2 | 212.58, 212.44 | 208.38, 208.27 | 118.780, 118.777 | −0.14 | −0.005 |
+| ss_bcs_cold | 1.32 | 201.61, 201.46 | 196.99, 196.85 | 119.721, 119.713 | −0.18 | −0.009 |
+| sf | 1.08 | 230.90, 230.73 | 214.94, 214.83 | 93.576, 93.572 | −0.17 | −0.004 |
+| sf | 1.2 | 222.16, 221.98 | 209.46, 209.37 | 94.321, 94.316 | −0.17 | −0.005 |
+| sf | 1.32 | 215.23, 215.09 | 204.92, 204.82 | 94.939, 94.933 | −0.14 | −0.006 |
+| fs | 1.08 | 242.49, 242.34 | 211.91, 211.81 | 88.243, 88.239 | −0.15 | −0.006 |
+| fs | 1.2 | 234.32, 234.16 | 211.08, 211.00 | 88.963, 88.961 | −0.16 | −0.005 |
+| fs | 1.32 | 228.05, 227.88 | 212.86, 212.75 | 89.569, 89.564 | −0.17 | −0.007 |
+
+No settling time moved by more than 0.51 µs (ff_bcs_hot, 1.32 V, forced case) and no final current by more than 0.032 %, against the 1 µs and 0.1 % allowed. The forced nets were within 0.30 mV of their forced values at every release with either bench.
+
+#### Run times
+
+One run of each bench on the extracted block, before and now, from the decks that signoff wrote for the runs above, run again in ngspice with `rusage all` under `/usr/bin/time`. Each pair ran side by side on one core each, with the machine's load between 8 and 12 on eight cores from other jobs.
+
+| Bench and point | Before, CPU (s) | Before, analysis (s) | Now, CPU (s) | Now, analysis (s) |
+|---|---|---|---|---|
+| start-up, tt, 1.2 V | 29.98 | 28.71 | 13.27 | 11.94 |
+| start-up, ss_wcs_cold, 1.08 V | 30.36 | 28.88 | 11.73 | 10.34 |
+| step, tt, 27 °C | 14.45 | 14.04 | 4.71 | 4.19 |
+| step, ss_wcs_cold, −40 °C | 14.37 | 13.87 | 8.85 | 8.36 |
+
+The paced start-up run takes 0.39 to 0.44 of its earlier CPU, with 1068 time points against 3227. The step run takes 0.33 at tt and 0.62 at ss_wcs_cold, −40 °C, where the sweep's first point at 0 V goes through gmin stepping, source stepping and the transient op. At this load the earlier benches took 30 s and 14 s, against the 47 s and 27 s that the architecture quotes for them (Later phase, CI on a small machine), so the new times scaled to those would be 18 to 21 s for a start-up run and 9 s for a step run at tt.
 
 ## Sizing
 
@@ -330,8 +392,9 @@ Note that the ends of the temperature range do not bound the output at ff with w
 
 ## Simulation notes
 
-- op does not converge at the cold slow corners: Newton, gmin stepping and source stepping fail, and ngspice's transient op of 10 µs ends before the block has started. The dc and line benches and our own op runs therefore take the operating point at the end of a dc sweep of the supply from 0 V. While the sweep is below vout, each output is held at the supply by a behavioural source in the bench, so that no output drain is forward biased into its well. No bench sets a .nodeset or an .ic. The sweep's first point, at 0 V, is itself found only by ngspice's transient fallback at the cold slow corners (the same happens with the supply source set to 0 V), and signoff notes this for the dc and line benches; every later point is a Newton solution from the one before.
+- op does not converge at the cold slow corners: Newton, gmin stepping and source stepping fail, and ngspice's transient op of 10 µs ends before the block has started. The dc and line benches and our own op runs therefore take the operating point at the end of a dc sweep of the supply from 0 V. While the sweep is below vout, each output is held at the supply by a behavioural source in the bench, so that no output drain is forward biased into its well. No bench sets a .nodeset or an .ic. The step bench holds its labelled nets at the end of the sweep through bench switches during its transient's op, because ngspice starts that op afresh (Compensation). The sweep's first point, at 0 V, is itself found only by ngspice's transient fallback at the cold slow corners (the same happens with the supply source set to 0 V), and signoff notes this for the dc and line benches; every later point is a Newton solution from the one before.
 - The loop-gain runs need an op for the ac analysis, and the ringing run one for its transient. They take a .nodeset from a supply ramp of their own corner and temperature, and fail when the op's output current differs from the ramp's by more than 2 %. These runs are our check of the loop, not signoff benches. With the sizing before `beibias size`, the ringing started from the op found from scratch gave 4.9 % overshoot (64.7°) in the CI of 82aab7c, and from the nodeset 5.6 % (63.9°). We have not found which start is nearer to the settled loop.
 - In short runs outside CI at ss_wcs_cold, −40 °C, the end of the ramp depended on its step by about 1 %: 91.08 nA with steps of 10 mV and 90.20 nA with 20 mV. The core's nets agree to 0.1 mV; the difference is in pf, which is fed only through the segments of R_f (77 in that sizing) and carries the outputs' gate leakage (pf sits 1.8 to 2.4 mV above pb). We have not found its cause. The benches use 10 mV steps for dc and 20 mV for line.
 - At ss_wcs_cold, 1.08 V and 0.4 V out, the dc bench ended at 88.23 nA with the default tolerances, but in the zero-current state (below 0.001 nA) with reltol of 1e-4 or 1e-5 (short runs outside CI). The block therefore has a zero-current solution in DC at that corner, because the start-up branch acts through the charge that startup_hold keeps on su while the supply ramps, so a DC sweep is no proof of start-up. The start-up bench is.
 - Every run prints many warnings of the kit's R3 resistor model that a voltage exceeds vmax.
+- A Newton iterate that leaves the range of the OSDI models (PSP103 and R3) ends a transient, because ngspice starts every shorter retry from that iterate (Start-up bench, Time step). The start-up of both loops is where a long step runs into this.
