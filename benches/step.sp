@@ -24,8 +24,8 @@ vout8 out8 hold 0
 * Bench switches hold the labelled nets at their voltages from the end of the
 * supply sweep through the transient's op and open at 1 us. ngspice starts
 * the transient's op afresh, not from the sweep's last point, and on its own
-* that op falls to the zero-current state at ss_wcs_cold, -40 C. The release
-* source is at 0 V in the sweep, so the switches are open there.
+* that op ends with g3 near 0 V at ss_wcs_cold, -40 C. The release source is
+* at 0 V in the sweep, so the switches are open there.
 sseed_g1 xdut.g1 seed_g1 release 0 seed
 sseed_n1 xdut.n1 seed_n1 release 0 seed
 sseed_x2 xdut.x2 seed_x2 release 0 seed

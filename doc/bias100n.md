@@ -56,7 +56,7 @@ startup_push is three fingers in series. With two, the push drove d3 to about 1 
 
 The VGS/R2 loop has 42 to 50 dB of gain at DC. Its second pole is at g3, where the stack and the CTAT sink (39 fingers in all) load the follower. In short runs of the schematic outside CI, with a stack of 6 fingers and a follower of two fingers in parallel, 10 cmim units on d3 left a least phase margin of 34° and 20 units 57.5°. The stack of 12 fingers in series, the CTAT sink of 30 and a follower of two fingers in series then brought 20 units down to 20.5°, and 40 units (6.06 pF) gave 52.4°. With the CTAT sink of 27 that `beibias size` chose, 40 units give 54.6°. The loop is broken at the follower's gate by a series source, which keeps the op, and runs at every corner at −40, 27 and 125 °C with all the block's own loads on it.
 
-After layout the loop cannot be broken, because the extracted netlist is flat and splits d3 into pieces. The step bench (benches/step.sp) therefore holds it on whatever netlist signoff gives it. It starts from the operating point of the dc bench, the end of a dc sweep of the supply from 0 V in steps of 10 mV, and runs the step alone. ngspice does not start a transient's op from the last solution of a sweep before it. At tt, 27 °C the op after the sweep took the same 1792 iterations (gmin stepping, then source stepping) as without the sweep, and at ss_wcs_cold, −40 °C it failed and fell back to the transient op, which ended in the zero-current state. Bench switches therefore hold the ten labelled nets (g1, n1, x2, s2, d3, g3, d4, pb, pf, su) at their voltages from the end of the sweep through the transient's op and open at 1 µs. Their release source is at 0 V in the dc analysis, so they are open during the sweep. At 150 µs a current source steps 0.2 nA into the labelled net d3, and the run ends at 450 µs with a step of at most 0.5 µs. The bench takes the overshoot of g3 over its settled level, turns it into the damping of a pole pair and that into the phase margin of the loop gain that closes it. It prints no margin when g3 at the start of the transient is more than 1 mV from the end of the sweep, when output 1 is more than 0.1 % from it, or when either pair of 50 µs windows before the step (50 to 100 and 100 to 150 µs) or at the end (350 to 400 and 400 to 450 µs) drifts by more than 5 % of the step. It gives a response without overshoot the margin of damping 1 (76.3°), the least that such a response can have. Our own row phase_margin in signoff/bias100n.toml holds it to 45° at every corner at −40, 27 and 125 °C. Until commit 5e73c88 the bench ramped the supply from 0 V in 10 µs and stepped at 700 µs, with a step of at most 0.25 µs over 1 ms.
+After layout the loop cannot be broken, because the extracted netlist is flat and splits d3 into pieces. The step bench (benches/step.sp) therefore holds it on whatever netlist signoff gives it. It starts from the operating point of the dc bench, the end of a dc sweep of the supply from 0 V in steps of 10 mV, and runs the step alone. ngspice does not start a transient's op from the last solution of a sweep before it. At tt, 27 °C the op after the sweep took the same 1792 iterations (gmin stepping, then source stepping) as without the sweep, and at ss_wcs_cold, −40 °C it failed and fell back to the transient op, which ended 0.38 V away from the sweep's g3 and 76 % away from its output 1. Bench switches therefore hold the ten labelled nets (g1, n1, x2, s2, d3, g3, d4, pb, pf, su) at their voltages from the end of the sweep through the transient's op and open at 1 µs. Their release source is at 0 V in the dc analysis, so they are open during the sweep. At 150 µs a current source steps 0.2 nA into the labelled net d3, and the run ends at 450 µs with a step of at most 0.5 µs. The bench takes the overshoot of g3 over its settled level, turns it into the damping of a pole pair and that into the phase margin of the loop gain that closes it. It prints no margin when g3 at the start of the transient is more than 1 mV from the end of the sweep, when output 1 is more than 0.1 % from it, or when either pair of 50 µs windows before the step (50 to 100 and 100 to 150 µs) or at the end (350 to 400 and 400 to 450 µs) drifts by more than 5 % of the step. It gives a response without overshoot the margin of damping 1 (76.3°), the least that such a response can have. Our own row phase_margin in signoff/bias100n.toml holds it to 45° at every corner at −40, 27 and 125 °C. Until commit 5e73c88 the bench ramped the supply from 0 V in 10 µs and stepped at 700 µs, with a step of at most 0.25 µs over 1 ms.
 
 On the extracted block of this worktree the margins of the two benches are below, from `signoff sim signoff/bias100n.toml step -j 3` on commit bf21ba0 (before) and 5e73c88 (now), with the machine's load between 7 and 12 on eight cores. Every transient started within 8.2 nV of the sweep's g3 and 0.0045 % of its output 1, and the windows before the step agreed to the printed digits. The transient's op with the nets held warned of a singular matrix in 13 of the 21 runs and then converged by dynamic gmin stepping. No margin moved by more than 0.34° (ss_wcs_cold, 125 °C), and the least is 58.86° at ss_bcs_cold, −40 °C, against 58.94° before.
 
