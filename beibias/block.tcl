@@ -480,11 +480,13 @@ proc beibias::block::margin_holds {margin} {
 # RINGING
 # A small current step into the compensated node d3 of the closed loop. The
 # follower's source (g3) follows d3 through the second pole, so its
-# overshoot is that of the closed loop's pole pair.
+# overshoot is that of the closed loop's pole pair. The time step is held to
+# 0.1 us, which gave the same figures to six digits as ngspice's default of
+# 10 ns here, in 6 s of CPU against 46 s.
 proc beibias::block::ringing_control {vdd} {
     return [list \
         {*}[reference_ramp $vdd] \
-        "tran 10n 200u" \
+        "tran 10n 200u 0 0.1u" \
         "let current = i(vout1)" \
         "let op_iout = current\[0\]" \
         "echo op_iout = \$&op_iout" \
