@@ -66,7 +66,7 @@ check-block:
 # The step bench on the schematic at every corner at -40, 27 and 125 C, its
 # margins against the loop-gain runs of check-block.
 check-step:
-	signoff sim $(CONFIG) step --schematic -j 8 --out build/step_check
+	signoff sim $(CONFIG) step --schematic -j $$(nproc) --out build/step_check
 	$(BEIBIAS) check-step build/block_check/loops.csv build/step_check/spec/values.csv
 
 # Final current of the start-up bench's ramp against the dc bench, at tt and ss_wcs_cold.
@@ -111,7 +111,7 @@ test: all
 	$(BEIBIAS) check-noise tests/cases/noise_devices
 	$(BEIBIAS) block-noise design/bias100n.sizing
 	$(BEIBIAS) check-block design/bias100n.sizing
-	signoff sim $(CONFIG) step --schematic -j 8 --out build/step_check
+	signoff sim $(CONFIG) step --schematic -j $$(nproc) --out build/step_check
 	$(BEIBIAS) check-step build/block_check/loops.csv build/step_check/spec/values.csv
 	$(BEIBIAS) check-startup
 	$(BEIBIAS) guard-check --skip-without-mos build/gds/*.gds
@@ -121,7 +121,7 @@ test: all
 	$(BEIBIAS) check-model --workers 2
 	$(BEIBIAS) check-symbol
 	signoff run $(CONFIG)
-	$(BEIBIAS) check-model --workers 8 views/bias100n.va build/signoff/bias100n/spec/values.csv
+	$(BEIBIAS) check-model --workers $$(nproc) views/bias100n.va build/signoff/bias100n/spec/values.csv
 	$(BEIBIAS) spread build/signoff/bias100n/report.json iout
 	$(BEIBIAS) mismatch build/signoff/bias100n/report.json mismatch
 	$(BEIBIAS) drift build/signoff/bias100n/report.json
