@@ -16,8 +16,17 @@ namespace eval beibias::sweep {
     variable gate_step 0.01
     variable frequencies {1 10 100 1e3 1e4 1e5 1e6 1e7 1e8}
 
-    # Analyses a point: op, two tf and a noise run, which prints twice.
-    variable analyses_per_point 5
+    # Noise gate voltages: every 20 mV up to 0.4 V and every 50 mV above,
+    # with -0.29 V beside the lower end (doc/tables.md, Sweeps)
+    variable noise_fine_high 0.4
+    variable noise_fine_step 0.02
+    variable noise_coarse_step 0.05
+    variable noise_gates {}
+
+    variable gate_offset 0.001          ;# V, either side, for gm
+    variable drain_offset 0.005         ;# of VDS, either side, for gds
+    variable sense_gain 1e12            ;# V/A
+    variable options "reltol=1e-6 vntol=1e-9 noopiter gminfactor=1000"
 }
 
 proc beibias::sweep::polarity {device} {
@@ -56,6 +65,41 @@ proc beibias::sweep::geometry {kind device value} {
         }
     }
     error "unknown table kind '$kind' (known: general, unit)"
+}
+
+# Gate voltages of the noise runs, the given list or the default grid.
+proc beibias::sweep::noise_voltages {} {
+    variable noise_gates
+    variable gate_low
+    variable gate_high
+    variable gate_step
+    variable noise_fine_high
+    variable noise_fine_step
+    variable noise_coarse_step
+    if {[llength $noise_gates] > 0} {
+        return $noise_gates
+    }
+    set voltages {}
+    set index 0
+    while {1} {
+        set gate [expr {$gate_low + $index * $noise_fine_step}]
+        if {$gate > $noise_fine_high + 1e-9} {
+            break
+        }
+        lappend voltages [format %.2f $gate]
+        incr index
+    }
+    set index 1
+    while {1} {
+        set gate [expr {$noise_fine_high + $index * $noise_coarse_step}]
+        if {$gate > $gate_high + 1e-9} {
+            break
+        }
+        lappend voltages [format %.2f $gate]
+        incr index
+    }
+    lappend voltages [format %.2f [expr {$gate_low + $gate_step}]]
+    return [lsort -real -unique $voltages]
 }
 
 # Every sweep point of the table set, as job settings.
@@ -109,116 +153,389 @@ proc beibias::sweep::circuit {device drain w l stack} {
     return $lines
 }
 
-proc beibias::sweep::deck {point} {
-    variable frequencies
-    dict with point {}
-    set sign [polarity $device]
-    set drain [format %.3f [expr {$sign * $vds}]]
-    set gates [lmap vgs [gate_voltages] {format %.2f [expr {$sign * $vgs}]}]
 
-    set lines [list "$device [name $point]" [beibias::kit::mos_corner $corner] ".temp $temp"]
-    lappend lines {*}[circuit $device $drain $w $l $stack]
-    lappend lines ".control" "set num_threads=1"
-    lappend lines "foreach gate $gates"
-    lappend lines \
-        "  alter vg dc=\$gate" \
-        "  op" \
-        "  let current=i(vmeter)" \
-        "  set current=\$&current" \
-        "  tf v(sense) vg" \
-        "  let slope=transfer_function" \
-        "  set gate_slope=\$&slope" \
-        "  tf v(sense) vd" \
-        "  let slope=transfer_function" \
-        "  set drain_slope=\$&slope" \
-        "  noise v(sense) vg dec 1 [lindex $frequencies 0] [lindex $frequencies end]" \
-        "  setplot previous" \
-        "  let spectrum=onoise_spectrum^2" \
-        "  echo frequencies \$&frequency" \
-        "  echo point \$gate \$current \$gate_slope \$drain_slope \$&spectrum" \
-        "  destroy all" \
-        "end" ".endc" ".end"
+# TABLE DECK
+# One deck sweeps every block of a table. The gates of all blocks hang on
+# one source through a 0 V offset source, and every drain sits at its VDS
+# times the voltage of one scale source, so that two offset sweeps each give
+# gm and gds of every block. A CCVS of 1 TV/A on each meter makes ngspice
+# converge the drain current to reltol rather than to abstol, which at
+# picoamperes would leave it several percent off. The noise CCVSs sum all
+# meters into one output, and the noise run's own contribution of each
+# device, summed over a block, gives that block's spectrum.
+proc beibias::sweep::table_name {point} {
+    dict with point {}
+    return [string map {- m} ${device}_${corner}_$temp]
+}
+
+# Blocks grouped by kind and table, each group in its given order.
+proc beibias::sweep::tables {points} {
+    set tables [dict create]
+    foreach point $points {
+        dict lappend tables [list [dict get $point kind] [table_name $point]] $point
+    }
+    return $tables
+}
+
+proc beibias::sweep::block_lines {index point} {
+    variable sense_gain
+    dict with point {}
+    set drain [format %.3f [expr {[polarity $device] * $vds}]]
+    set previous [expr {$index == 1 ? 0 : "noise[expr {$index - 1}]"}]
+    set lines [list "e$index supply$index 0 scale 0 $drain" "vmeter$index supply$index d$index 0" \
+        "hsense$index sense$index 0 vmeter$index $sense_gain" \
+        "hnoise$index noise$index $previous vmeter$index 1"]
+    set top d$index
+    for {set finger 1} {$finger <= $stack} {incr finger} {
+        set bottom [expr {$finger == $stack ? 0 : "n${index}_$finger"}]
+        lappend lines "x${index}f$finger $top g $bottom 0 $device w=${w}u l=${l}u ng=1"
+        set top $bottom
+    }
+    return $lines
+}
+
+proc beibias::sweep::deck {points} {
+    variable frequencies
+    variable gate_low
+    variable gate_high
+    variable gate_step
+    variable gate_offset
+    variable drain_offset
+    variable options
+    if {[llength $points] == 0} {
+        error "a table deck needs at least one block"
+    }
+    set first [lindex $points 0]
+    set device [dict get $first device]
+    set sign [polarity $device]
+    foreach point $points {
+        foreach key {kind device corner temp} {
+            if {[dict get $point $key] ne [dict get $first $key]} {
+                error "block [name $point] does not belong to table [table_name $first]"
+            }
+        }
+    }
+    set lines [list "$device [dict get $first kind] table [table_name $first]" \
+        [beibias::kit::mos_corner [dict get $first corner]] ".temp [dict get $first temp]" \
+        ".option $options" "vg gate 0 dc 0 ac 1" "vgate_offset g gate 0" "vdrain_scale scale 0 1"]
+    set index 0
+    foreach point $points {
+        lappend lines {*}[block_lines [incr index] $point]
+    }
+    set count $index
+
+    # Centre, gate up and down, drain up and down. The sweeps run from the
+    # top down, because a sweep upwards lost convergence near the top in
+    # long PMOS stacks at -40 C, and the recovered point sat 1e-5 off in
+    # current for the rest of that sweep, enough to spoil gds there.
+    set sweep [format "dc vg %.2f %.2f %.2f" [expr {$sign * $gate_high}] [expr {$sign * $gate_low}] \
+        [expr {-$sign * $gate_step}]]
+    lappend lines ".control" "set num_threads=1" $sweep "echo gates \$&v(gate)"
+    lappend lines "alter vgate_offset dc=$gate_offset" $sweep
+    lappend lines "alter vgate_offset dc=-$gate_offset" $sweep
+    lappend lines "alter vgate_offset dc=0" "alter vdrain_scale dc=[expr {1 + $drain_offset}]" $sweep
+    lappend lines "alter vdrain_scale dc=[expr {1 - $drain_offset}]" $sweep
+    lappend lines "alter vdrain_scale dc=1"
+    set index 0
+    foreach point $points {
+        incr index
+        set step [format %.6g [expr {2 * $drain_offset * $sign * [dict get $point vds]}]]
+        lappend lines \
+            "let current$index=dc1.vmeter$index#branch" \
+            "let gm$index=(dc2.vmeter$index#branch-dc3.vmeter$index#branch)/[expr {2 * $gate_offset}]" \
+            "let gds$index=(dc4.vmeter$index#branch-dc5.vmeter$index#branch)/($step)" \
+            "echo current $index \$&current$index" "echo gm $index \$&gm$index" "echo gds $index \$&gds$index"
+    }
+    lappend lines "destroy all"
+
+    # Noise runs
+    set gates [lmap gate [noise_voltages] {format %.2f [expr {$sign * $gate}]}]
+    lappend lines "foreach gate $gates" "  alter vg dc=\$gate" \
+        "  noise v(noise$count) vg dec 1 [lindex $frequencies 0] [lindex $frequencies end] 1" \
+        "  setplot previous" "  echo frequencies \$&frequency"
+    set index 0
+    foreach point $points {
+        incr index
+        set fingers {}
+        for {set finger 1} {$finger <= [dict get $point stack]} {incr finger} {
+            lappend fingers "\$&onoise_n.x${index}f$finger.n$device"
+        }
+        lappend lines "  echo noise$index \$gate [join $fingers]"
+    }
+    lappend lines "  destroy all" "end" ".endc" ".end"
     return [join $lines \n]\n
 }
 
+# Analyses a table: five dc sweeps and the noise runs, which print twice.
 proc beibias::sweep::steps {} {
-    variable analyses_per_point
-    return [expr {[llength [gate_voltages]] * $analyses_per_point}]
+    return [expr {5 + 2 * [llength [noise_voltages]]}]
 }
 
 # PARSE
-# Turns one run's log into rows of |VGS|, ID, gm, gds and Sid at each
-# frequency, with the signs of a PMOS taken out. ID is the current through
-# the 0 V meter into the drain, so leakage can give it either sign.
-proc beibias::sweep::parse_rows {point text} {
+# Turns one table run's log into a dict of block name and rows of |VGS|, ID,
+# gm, gds and Sid at each frequency, with the signs of a PMOS taken out. ID
+# is the current through the 0 V meter into the drain, so leakage can give
+# it either sign. The spectrum is that of .noise at the noise gate voltages
+# and interpolated between them.
+proc beibias::sweep::parse {points text} {
     variable frequencies
-    dict with point {}
-    set sign [polarity $device]
+    set first [lindex $points 0]
+    set table [table_name $first]
+    set temp [dict get $first temp]
+    set sign [polarity [dict get $first device]]
 
     set lines [lsort -unique [lsearch -all -inline -glob [split $text \n] "Doing analysis at TEMP = *"]]
+    if {[llength $lines] == 0} {
+        error "run $table printed no analysis temperature"
+    }
     foreach line $lines {
         set seen [lindex $line 5]
         if {![beibias::finite $seen] || abs($seen - $temp) > 1e-6} {
-            error "run [name $point] simulated at $seen C where $temp C was set"
+            error "run $table simulated at $seen C where $temp C was set"
+        }
+    }
+
+    set gates [lreverse [gate_voltages]]
+    set rows [beibias::spice::rows $text gates [llength $gates]]
+    if {[llength $rows] != 1} {
+        error "run $table printed [llength $rows] gate lists where one belongs"
+    }
+    foreach seen [lindex $rows 0] gate $gates {
+        if {abs($sign * $seen - $gate) > 1e-6} {
+            error "run $table swept the gate over [lindex $rows 0] where $gates belong"
         }
     }
     set count [llength $frequencies]
     foreach row [lsort -unique [beibias::spice::rows $text frequencies $count]] {
         foreach seen $row expected $frequencies {
             if {abs($seen / $expected - 1.0) > 1e-4} {
-                error "run [name $point] printed frequencies $row where $frequencies belong"
+                error "run $table printed frequencies $row where $frequencies belong"
             }
         }
     }
-    set rows {}
-    foreach row [beibias::spice::rows $text point [expr {4 + $count}]] {
-        set spectrum [lrange $row 4 end]
-        lassign $row gate current gate_slope drain_slope
-        lappend rows [list [expr {$sign * $gate}] [expr {$sign * $current}] \
-            $gate_slope $drain_slope {*}$spectrum]
+
+    # Columns of the dc sweeps, one line a block each
+    set blocks [llength $points]
+    foreach tag {current gm gds} {
+        set column [dict create]
+        foreach row [beibias::spice::rows $text $tag [expr {1 + [llength $gates]}]] {
+            set index [lindex $row 0]
+            if {![string is integer -strict $index] || $index < 1 || $index > $blocks
+                    || [dict exists $column $index]} {
+                error "run $table printed a $tag line for block '$index' of $blocks blocks"
+            }
+            dict set column $index [lrange $row 1 end]
+        }
+        if {[dict size $column] != $blocks} {
+            error "run $table printed $tag for [dict size $column] of $blocks blocks"
+        }
+        set columns($tag) $column
     }
-    return $rows
+
+    set noise_gates [noise_voltages]
+    set result [dict create]
+    set index 0
+    foreach point $points {
+        incr index
+        set stack [dict get $point stack]
+        set runs [beibias::spice::rows $text noise$index [expr {1 + $count * $stack}]]
+        if {[llength $runs] != [llength $noise_gates]} {
+            error "run $table printed [llength $runs] noise points for block $index where [llength $noise_gates] belong"
+        }
+        set spectra [dict create]
+        foreach run $runs gate $noise_gates {
+            if {abs($sign * [lindex $run 0] - $gate) > 1e-6} {
+                error "run $table printed noise of block $index at [lindex $run 0] V where $gate V belongs"
+            }
+            set spectrum {}
+            for {set frequency 0} {$frequency < $count} {incr frequency} {
+                set sum 0.0
+                for {set finger 0} {$finger < $stack} {incr finger} {
+                    set value [lindex $run [expr {1 + $finger * $count + $frequency}]]
+                    set sum [expr {$sum + $value * $value}]
+                }
+                lappend spectrum $sum
+            }
+            dict set spectra $gate $spectrum
+        }
+        set rows {}
+        foreach gate $gates current [dict get $columns(current) $index] \
+                gm [dict get $columns(gm) $index] gds [dict get $columns(gds) $index] {
+            lappend rows [list $gate [expr {$sign * $current}] $gm $gds]
+        }
+        dict set result [name $point] [interpolate [lreverse $rows] $spectra]
+    }
+    return $result
 }
 
-proc beibias::sweep::parse {point text} {
-    set rows [parse_rows $point $text]
-    set expected [llength [gate_voltages]]
-    if {[llength $rows] != $expected} {
-        error "run [name $point] printed [llength $rows] points where $expected belong"
+# INTERPOLATION
+# Fills in the spectrum of every row from the noise points by a natural
+# cubic spline of ln(Sid/ID) over VGS at each frequency. The knots are the
+# noise points from the top down to the last one with a positive current,
+# after any at the top with a current of zero or below, where a long stack
+# at high temperature runs above its current's peak. Above the knots ln(Sid)
+# is taken straight between noise points. Rows below the knots lie below
+# any valid range and are left out.
+proc beibias::sweep::interpolate {rows spectra} {
+    variable frequencies
+    set currents [dict create]
+    foreach row $rows {
+        dict set currents [lindex $row 0] [lindex $row 1]
     }
-    return $rows
+    set noise_gates [lsort -real [dict keys $spectra]]
+    foreach gate $noise_gates {
+        if {![dict exists $currents $gate]} {
+            error "noise point at $gate V lies off the gate grid"
+        }
+        if {[tcl::mathfunc::min {*}[dict get $spectra $gate]] <= 0} {
+            error "noise density at $gate V is not positive"
+        }
+    }
+    set knots {}
+    foreach gate [lreverse $noise_gates] {
+        if {[dict get $currents $gate] > 0} {
+            set knots [linsert $knots 0 $gate]
+        } elseif {[llength $knots] > 0} {
+            break
+        }
+    }
+    if {[llength $knots] < 2} {
+        error "fewer than two noise points with a positive current"
+    }
+    set low [lindex $knots 0]
+    set high [lindex $knots end]
+    set count [llength $frequencies]
+    for {set frequency 0} {$frequency < $count} {incr frequency} {
+        set values [lmap gate $knots {
+            expr {log([lindex [dict get $spectra $gate] $frequency] / [dict get $currents $gate])}
+        }]
+        set curves($frequency) [spline $knots $values]
+    }
+    set result {}
+    foreach row $rows {
+        set gate [lindex $row 0]
+        if {$gate < $low - 1e-9} {
+            continue
+        }
+        if {[dict exists $spectra $gate]} {
+            lappend result [concat $row [dict get $spectra $gate]]
+        } elseif {$gate < $high} {
+            set spectrum {}
+            for {set frequency 0} {$frequency < $count} {incr frequency} {
+                lappend spectrum [expr {exp([spline_at $curves($frequency) $gate]) * [lindex $row 1]}]
+            }
+            lappend result [concat $row $spectrum]
+        } else {
+            set above [lsearch -real -sorted -bisect $noise_gates $gate]
+            set left [lindex $noise_gates $above]
+            set right [lindex $noise_gates $above+1]
+            set weight [expr {($gate - $left) / ($right - $left)}]
+            set spectrum [lmap lower [dict get $spectra $left] upper [dict get $spectra $right] {
+                expr {exp((1.0 - $weight) * log($lower) + $weight * log($upper))}
+            }]
+            lappend result [concat $row $spectrum]
+        }
+    }
+    return $result
+}
+
+# Knots, values and second derivatives of a natural cubic spline.
+proc beibias::sweep::spline {knots values} {
+    set count [llength $knots]
+    set second [lrepeat $count 0.0]
+    if {$count < 3} {
+        return [list $knots $values $second]
+    }
+    # Tridiagonal system for the inner second derivatives
+    set diagonal {}
+    set right {}
+    for {set index 1} {$index < $count - 1} {incr index} {
+        set before [expr {[lindex $knots $index] - [lindex $knots $index-1]}]
+        set after [expr {[lindex $knots $index+1] - [lindex $knots $index]}]
+        lappend lower $before
+        lappend diagonal [expr {2.0 * ($before + $after)}]
+        lappend upper $after
+        lappend right [expr {6.0 * (([lindex $values $index+1] - [lindex $values $index]) / $after
+            - ([lindex $values $index] - [lindex $values $index-1]) / $before)}]
+    }
+    set inner [llength $diagonal]
+    for {set index 1} {$index < $inner} {incr index} {
+        set factor [expr {[lindex $lower $index] / [lindex $diagonal $index-1]}]
+        lset diagonal $index [expr {[lindex $diagonal $index] - $factor * [lindex $upper $index-1]}]
+        lset right $index [expr {[lindex $right $index] - $factor * [lindex $right $index-1]}]
+    }
+    set solution [lrepeat $inner 0.0]
+    lset solution end [expr {[lindex $right end] / [lindex $diagonal end]}]
+    for {set index [expr {$inner - 2}]} {$index >= 0} {incr index -1} {
+        lset solution $index [expr {([lindex $right $index]
+            - [lindex $upper $index] * [lindex $solution $index+1]) / [lindex $diagonal $index]}]
+    }
+    return [list $knots $values [concat 0.0 $solution 0.0]]
+}
+
+proc beibias::sweep::spline_at {curve x} {
+    lassign $curve knots values second
+    set low 0
+    set high [expr {[llength $knots] - 1}]
+    if {$x < [lindex $knots 0] || $x > [lindex $knots end]} {
+        error "spline evaluated at $x outside its knots [lindex $knots 0] to [lindex $knots end]"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $knots $middle] <= $x} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set span [expr {[lindex $knots $high] - [lindex $knots $low]}]
+    set a [expr {([lindex $knots $high] - $x) / $span}]
+    set b [expr {1.0 - $a}]
+    return [expr {$a * [lindex $values $low] + $b * [lindex $values $high]
+        + (($a * $a * $a - $a) * [lindex $second $low] + ($b * $b * $b - $b) * [lindex $second $high])
+        * $span * $span / 6.0}]
 }
 
 # RUN
-# Runs every point, one run folder each under 'folder', and writes each
-# point's settings and rows to a file 'rows' beside its log as its run ends.
-# Returns the paths of those files and the seconds of each run.
+# Runs every table of 'points' in a run folder of its own under 'folder',
+# and writes each block's settings and rows to a file beside the log as its
+# run ends. Returns the paths of those files and the seconds of each run.
 proc beibias::sweep::run {points folder {workers 0}} {
     set jobs {}
-    foreach point $points {
-        set run [file join $folder [dict get $point kind] [name $point]]
+    dict for {key blocks} [tables $points] {
+        lassign $key kind table
+        set run [file join $folder $kind $table]
         file mkdir [file dirname $run]
-        set deck [file join [file dirname $run] [name $point].sp]
+        set deck [file join [file dirname $run] $table.sp]
         set channel [open $deck w]
-        puts -nonewline $channel [deck $point]
+        puts -nonewline $channel [deck $blocks]
         close $channel
         lappend jobs [dict create deck $deck folder $run steps [steps] \
-            then [list [namespace current]::write_rows $point [file join $run rows]]]
+            then [list [namespace current]::write_rows $blocks $run]]
     }
     set results [beibias::spice::batch $jobs $workers]
-    return [dict create paths [lmap result $results {dict get $result result}] \
+    return [dict create paths [concat {*}[lmap result $results {dict get $result result}]] \
         seconds [lmap result $results {dict get $result seconds}]]
 }
 
-proc beibias::sweep::write_rows {point path text} {
-    set rows [parse $point $text]
-    set channel [open $path w]
-    puts $channel [list header $point]
-    foreach row $rows {
-        puts $channel [list row {*}$row]
+proc beibias::sweep::rows_path {folder point} {
+    return [file join $folder [name $point].rows]
+}
+
+proc beibias::sweep::write_rows {points folder text} {
+    set blocks [parse $points $text]
+    set paths {}
+    foreach point $points {
+        set path [rows_path $folder $point]
+        set channel [open $path w]
+        puts $channel [list header $point]
+        foreach row [dict get $blocks [name $point]] {
+            puts $channel [list row {*}$row]
+        }
+        close $channel
+        lappend paths $path
     }
-    close $channel
-    return $path
+    return $paths
 }
 
 # Reads a rows file back as a dict of header and rows.

@@ -200,7 +200,7 @@ proc beibias::tables::build_group {group sweeps tables} {
     lappend lines [list columns $columns] [list units $units]
     foreach item $points {
         set point [lindex $item 1]
-        set path [file join $sweeps [dict get $point kind] [beibias::sweep::name $point] rows]
+        set path [beibias::sweep::rows_path [file join $sweeps [group_name $point]] $point]
         set result [beibias::sweep::read_rows $path]
         if {[dict get $result header] ne $point} {
             error "sweep result $path was run for other settings: [dict get $result header]"
