@@ -450,8 +450,8 @@ proc beibias::sweep::spline {knots values} {
     set diagonal {}
     set right {}
     for {set index 1} {$index < $count - 1} {incr index} {
-        set before [expr {[lindex $knots $index] - [lindex $knots $index-1]}]
-        set after [expr {[lindex $knots $index+1] - [lindex $knots $index]}]
+        set before [expr {double([lindex $knots $index]) - [lindex $knots $index-1]}]
+        set after [expr {double([lindex $knots $index+1]) - [lindex $knots $index]}]
         lappend lower $before
         lappend diagonal [expr {2.0 * ($before + $after)}]
         lappend upper $after
@@ -488,7 +488,7 @@ proc beibias::sweep::spline_at {curve x} {
             set high $middle
         }
     }
-    set span [expr {[lindex $knots $high] - [lindex $knots $low]}]
+    set span [expr {double([lindex $knots $high]) - [lindex $knots $low]}]
     set a [expr {([lindex $knots $high] - $x) / $span}]
     set b [expr {1.0 - $a}]
     return [expr {$a * [lindex $values $low] + $b * [lindex $values $high]

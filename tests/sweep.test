@@ -3,28 +3,57 @@ source [file join [file dirname [info script]] helpers.tcl]
 set folder [scratch sweep]
 set point [dict create kind unit device sg13_lv_pmos corner ss temp 125 vds 0.6 \
     w 1.0 l 10.0 fingers 1 stack 3]
+set pair [list [dict replace $point stack 1] $point]
 
-# Log text of a run at two gate voltages, as the sweep deck prints it.
-proc log_text {temp lines} {
-    set frequencies "frequencies 1 10 100 1000 10000 100000 1e+06 1e+07 1e+08"
-    set text "Doing analysis at TEMP = $temp\n"
-    foreach line $lines {
-        append text "$frequencies\n$line\n"
+# Log text of a run of 'pair' as its deck prints it, from the sweep's own
+# grid. The PMOS current is -I0 exp(VSG/0.05), gm and gds follow from it, and
+# each finger's noise amplitude is sqrt(f0 I / f), so the summed spectrum
+# over ID is smooth in VGS and the spline between noise points is exact.
+proc log_text {temp {edit {}}} {
+    set gates [lreverse [beibias::sweep::gate_voltages]]
+    set frequencies $beibias::sweep::frequencies
+    set lines [list "Doing analysis at TEMP = $temp and TNOM = 27.000000" \
+        "gates [lmap gate $gates {expr {-$gate}}]"]
+    foreach index {1 2} {
+        set currents [lmap gate $gates {expr {-1e-9 * $index * exp($gate / 0.05)}}]
+        lappend lines "current $index $currents" \
+            "gm $index [lmap current $currents {expr {-$current / 0.05}}]" \
+            "gds $index [lmap current $currents {expr {-$current / 50.0}}]"
+    }
+    foreach gate [beibias::sweep::noise_voltages] {
+        lappend lines "frequencies [join $frequencies]"
+        foreach index {1 2} stack {1 3} {
+            set current [expr {1e-9 * $index * exp($gate / 0.05)}]
+            set values {}
+            for {set finger 0} {$finger < $stack} {incr finger} {
+                foreach frequency $frequencies {
+                    lappend values [expr {sqrt(1e-20 * $current / $frequency / $stack)}]
+                }
+            }
+            lappend lines "noise$index [expr {-$gate}] $values"
+        }
+    }
+    set text [join $lines \n]\n
+    foreach {from to} $edit {
+        set text [regsub -line $from $text $to]
     }
     return $text
 }
 
-set good_points {
-    {point -0.30 -2e-8 1e-7 1e-9 1e-21 1e-22 1e-23 1e-24 1e-25 1e-26 1e-26 1e-26 1e-26}
-    {point -0.31 -3e-8 1.4e-7 1.4e-9 1e-21 1e-22 1e-23 1e-24 1e-25 1e-26 1e-26 1e-26 1e-26}
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
 }
 
 # SET OF POINTS
 test points-count {the table set covers both devices, five corners, three temperatures and seven drains} -body {
     set points [beibias::sweep::points]
     set general [llength [lsearch -all -index 1 $points general]]
-    list [llength $points] $general [expr {[llength $points] - $general}]
-} -result {3570 1680 1890}
+    list [llength $points] $general [expr {[llength $points] - $general}] \
+        [dict size [beibias::sweep::tables $points]]
+} -result {3570 1680 1890 60}
 
 test points-leaf {unit points use the leaf finger of each device} -body {
     lmap device {sg13_lv_nmos sg13_lv_pmos} {
@@ -37,90 +66,183 @@ test gate-range {VGS runs from -0.3 V to 1.2 V in 10 mV steps} -body {
     list [llength $voltages] [lindex $voltages 0] [lindex $voltages end]
 } -result {151 -0.30 1.20}
 
-# DECK
-test deck-settings {the deck sets its temperature, one thread and the stack in series} -body {
-    set deck [beibias::sweep::deck $point]
-    list [regexp -line {^\.temp 125$} $deck] [regexp {reset} $deck] \
-        [regexp -line {^set num_threads=1$} $deck] [regexp -all -line {^xm\d .* sg13_lv_pmos w=1.0u l=10.0u ng=1$} $deck] \
-        [regexp -line {^xm3 n2 g 0 0 } $deck] [regexp -line {^\.lib cornerMOSlv.lib mos_ss$} $deck]
-} -result {1 0 1 3 1 1}
+test noise-grid {.noise runs every 20 mV up to 0.4 V, at -0.29 V and every 50 mV above} -body {
+    set voltages [beibias::sweep::noise_voltages]
+    list [llength $voltages] [lrange $voltages 0 2] [lrange $voltages 35 38] [lindex $voltages end] \
+        [expr {[lsort -unique [lmap gate $voltages {expr {$gate in [beibias::sweep::gate_voltages]}}]] == 1}]
+} -result {53 {-0.30 -0.29 -0.28} {0.38 0.40 0.45 0.50} 1.20 1}
 
-test deck-pmos-signs {a PMOS deck drives gate and drain below its source} -body {
-    set deck [beibias::sweep::deck $point]
-    list [regexp -line {^vd supply 0 -0.600$} $deck] [regexp {foreach gate 0.30 0.29 } $deck]
-} -result {1 1}
+# DECK
+test deck-settings {the deck sets its temperature, one thread and each stack in series} -body {
+    set deck [beibias::sweep::deck $pair]
+    list [regexp -line {^\.temp 125$} $deck] [regexp {reset} $deck] \
+        [regexp -line {^set num_threads=1$} $deck] [regexp -all -line {^x2f\d .* sg13_lv_pmos w=1.0u l=10.0u ng=1$} $deck] \
+        [regexp -line {^x2f3 n2_2 g 0 0 } $deck] [regexp -line {^x1f1 d1 g 0 0 } $deck] \
+        [regexp -line {^\.lib cornerMOSlv.lib mos_ss$} $deck] [regexp -all -line {^dc vg } $deck]
+} -result {1 0 1 3 1 1 1 5}
+
+test deck-pmos-signs {a PMOS deck drives gate and drain below its source, from the top of VSG down} -body {
+    set deck [beibias::sweep::deck $pair]
+    list [regexp -line {^e2 supply2 0 scale 0 -0.600$} $deck] [regexp -line {^dc vg -1.20 0.30 0.01$} $deck] \
+        [regexp {foreach gate 0.30 0.29 0.28 0.26 } $deck] \
+        [regexp -line {^  echo noise2 \$gate \$&onoise_n.x2f1.nsg13_lv_pmos \$&onoise_n.x2f2.nsg13_lv_pmos \$&onoise_n.x2f3.nsg13_lv_pmos$} $deck]
+} -result {1 1 1 1}
+
+test deck-steps {the step count is five sweeps and two analyses a noise run} -body {
+    beibias::sweep::steps
+} -result 111
 
 test deck-unknown-device {an unknown device stops the deck} -body {
-    beibias::sweep::deck [dict replace $point device nokit_nmos]
+    beibias::sweep::deck [list [dict replace $point device nokit_nmos]]
 } -returnCodes error -result {unknown device 'nokit_nmos' (known: sg13_lv_nmos, sg13_lv_pmos)}
 
+test deck-two-tables {blocks of two tables in one deck stop it} -body {
+    beibias::sweep::deck [list $point [dict replace $point temp 27]]
+} -returnCodes error -result {block sg13_lv_pmos_ss_27_vds0.6_stack3 does not belong to table sg13_lv_pmos_ss_125}
+
 # PARSER
-test parse-pmos {a PMOS row comes back with VSG, source current and positive gm and gds} -body {
-    set rows [beibias::sweep::parse_rows $point [log_text 125.000000 $good_points]]
-    lrange [lindex $rows 0] 0 3
-} -result {0.3 2e-8 1e-7 1e-9}
+test parse-pmos {a PMOS block comes back with VSG, source current and positive gm and gds} -body {
+    set blocks [beibias::sweep::parse $pair [log_text 125.000000]]
+    set rows [dict get $blocks sg13_lv_pmos_ss_125_vds0.6_stack3]
+    set row [lsearch -inline -index 0 $rows 0.30]
+    list [dict keys $blocks] [llength $rows] [lindex $row 0] [format %.4g [lindex $row 1]] \
+        [format %.4g [expr {[lindex $row 2] / [lindex $row 1]}]] [format %.4g [expr {[lindex $row 1] / [lindex $row 3]}]]
+} -result {{sg13_lv_pmos_ss_125_vds0.6_stack1 sg13_lv_pmos_ss_125_vds0.6_stack3} 151 0.30 8.069e-07 20 50}
+
+# Every finger adds 1e-20 ID/(3f) at a noise point, and ln(Sid/ID) is flat
+# between them, so the row between two noise points comes back exact.
+test parse-spectrum {noise points sum the fingers, and rows between them follow the spline} -body {
+    set blocks [beibias::sweep::parse $pair [log_text 125.000000]]
+    set rows [dict get $blocks sg13_lv_pmos_ss_125_vds0.6_stack3]
+    lmap gate {0.40 0.41 0.47} {
+        set row [lsearch -inline -index 0 $rows $gate]
+        format %.6f [expr {[lindex $row 4] / (1e-20 * [lindex $row 1])}]
+    }
+} -result {1.000000 1.000000 1.000000}
 
 test parse-temperature {a log simulated at another temperature fails} -body {
-    beibias::sweep::parse_rows $point [log_text 27.000000 $good_points]
-} -returnCodes error -result {run sg13_lv_pmos_ss_125_vds0.6_stack3 simulated at 27.000000 C where 125 C was set}
+    beibias::sweep::parse $pair [log_text 27.000000]
+} -returnCodes error -result {run sg13_lv_pmos_ss_125 simulated at 27.000000 C where 125 C was set}
 
-test parse-garbled {a point line cut short fails} -body {
-    set lines [list [lindex $good_points 0] [string range [lindex $good_points 1] 0 end-6]]
-    beibias::sweep::parse_rows $point [log_text 125 $lines]
-} -returnCodes error -match glob -result {a 'point' line holds 12 values where 13 belong: *}
+test parse-garbled {a dc line cut short fails} -body {
+    beibias::sweep::parse $pair [log_text 125 {{^(gm 2( \S+){100}).*$} {\1}}]
+} -returnCodes error -match glob -result {a 'gm' line holds 101 values where 152 belong: *}
 
-test parse-split {a point line split by a note fails rather than reading short} -body {
-    set lines [list [lindex $good_points 0] "[lindex $good_points 1]Note: Starting dynamic gmin stepping"]
-    beibias::sweep::parse_rows $point [log_text 125 $lines]
-} -returnCodes error -match glob -result {a 'point' line holds 17 values where 13 belong: *}
+test parse-split {a noise line split by a note fails rather than reading short} -body {
+    beibias::sweep::parse $pair [log_text 125 {{^(noise1 -0.4 .*)$} {\1Note: Starting dynamic gmin stepping}}]
+} -returnCodes error -match glob -result {a 'noise1' line holds 14 values where 10 belong: *}
+
+test parse-unparsed {a value that is no number fails} -body {
+    beibias::sweep::parse $pair [log_text 125 {{^(gds 1 \S+) \S+} {\1 nan}}]
+} -returnCodes error -match glob -result {unparsed value 'nan' in line: gds 1 *}
 
 test parse-frequencies {a run at other frequencies fails} -body {
-    set text [string map {"frequencies 1 10 " "frequencies 2 10 "} [log_text 125 $good_points]]
-    beibias::sweep::parse_rows $point $text
-} -returnCodes error -match glob -result {run sg13_lv_pmos_ss_125_vds0.6_stack3 printed frequencies 2 10 *}
+    beibias::sweep::parse $pair [log_text 125 {{^frequencies 1 10 } {frequencies 2 10 }}]
+} -returnCodes error -match glob -result {run sg13_lv_pmos_ss_125 printed frequencies 2 10 *}
 
-test parse-count {a run with points missing fails} -body {
-    beibias::sweep::parse $point [log_text 125 $good_points]
-} -returnCodes error -result {run sg13_lv_pmos_ss_125_vds0.6_stack3 printed 2 points where 151 belong}
+test parse-gates {a sweep over other gate voltages fails} -body {
+    beibias::sweep::parse $pair [log_text 125 {{^gates -1.2 } {gates -1.3 }}]
+} -returnCodes error -match glob -result {run sg13_lv_pmos_ss_125 swept the gate over -1.3 *}
+
+test parse-missing-block {a run that printed gds for one block only fails} -body {
+    beibias::sweep::parse $pair [log_text 125 {{^gds 2 .*$} {}}]
+} -returnCodes error -result {run sg13_lv_pmos_ss_125 printed gds for 1 of 2 blocks}
+
+test parse-twice {a block printed twice fails} -body {
+    beibias::sweep::parse $pair [log_text 125 {{^(current 1 .*)$} "\\1\n\\1"}]
+} -returnCodes error -result {run sg13_lv_pmos_ss_125 printed a current line for block '1' of 2 blocks}
+
+test parse-noise-count {a run with a noise point missing fails} -body {
+    beibias::sweep::parse $pair [log_text 125 {{^noise2 -0.6 .*$} {}}]
+} -returnCodes error -result {run sg13_lv_pmos_ss_125 printed 52 noise points for block 2 where 53 belong}
+
+test parse-noise-gate {a noise point at another gate voltage fails} -body {
+    beibias::sweep::parse $pair [log_text 125 {{^noise1 -0.6 } {noise1 -0.61 }}]
+} -returnCodes error -result {run sg13_lv_pmos_ss_125 printed noise of block 1 at -0.61 V where 0.60 V belongs}
+
+test parse-no-temperature {a log without its analysis temperature fails} -body {
+    beibias::sweep::parse $pair [log_text 125 {{^Doing analysis.*$} {}}]
+} -returnCodes error -result {run sg13_lv_pmos_ss_125 printed no analysis temperature}
+
+# INTERPOLATION
+test interpolate-leakage {rows below the last noise point with a positive current are left out} -body {
+    set rows [lmap gate [beibias::sweep::gate_voltages] {
+        list $gate [expr {$gate < 0.05 ? -1e-12 : 1e-9 * exp($gate / 0.05)}] 1e-8 1e-10
+    }]
+    set spectra [dict create]
+    foreach gate [beibias::sweep::noise_voltages] {
+        dict set spectra $gate [lrepeat 9 1e-24]
+    }
+    set result [beibias::sweep::interpolate $rows $spectra]
+    list [llength $result] [lindex $result 0 0]
+} -result {115 0.06}
+
+test interpolate-top {rows above the first noise point with a positive current take ln Sid straight between noise points} -body {
+    set rows [lmap gate [beibias::sweep::gate_voltages] {
+        list $gate [expr {$gate > 1.12 ? -1e-8 : 1e-7}] 1e-8 1e-10
+    }]
+    set spectra [dict create]
+    foreach gate [beibias::sweep::noise_voltages] {
+        dict set spectra $gate [lrepeat 9 [expr {$gate >= 1.2 ? 4e-24 : ($gate > 1.12 ? 2e-24 : 1e-24)}]]
+    }
+    set row [lsearch -inline -index 0 [beibias::sweep::interpolate $rows $spectra] 1.17]
+    format %.4g [lindex $row 4]
+} -result 2.639e-24
+
+test interpolate-negative-density {a noise density of zero or below fails} -body {
+    set rows [lmap gate [beibias::sweep::gate_voltages] {list $gate 1e-9 1e-8 1e-10}]
+    set spectra [dict create]
+    foreach gate [beibias::sweep::noise_voltages] {
+        dict set spectra $gate [lrepeat 9 [expr {$gate == 0.5 ? 0.0 : 1e-24}]]
+    }
+    beibias::sweep::interpolate $rows $spectra
+} -returnCodes error -result {noise density at 0.50 V is not positive}
+
+test spline-cubic {the spline meets every knot and a straight line in between} -body {
+    set curve [beibias::sweep::spline {0 1 2 4} {1 3 5 9}]
+    lmap x {0 0.5 1 3 4} {format %.6f [beibias::sweep::spline_at $curve $x]}
+} -result {1.000000 2.000000 3.000000 7.000000 9.000000}
+
+test spline-outside {a spline asked outside its knots stops} -body {
+    beibias::sweep::spline_at [beibias::sweep::spline {0 1 2} {1 2 3}] 2.5
+} -returnCodes error -result {spline evaluated at 2.5 outside its knots 0 to 2}
 
 # RUN
-test run-failed {a failed sweep run fails and names its run folder} -body {
-    set broken [dict replace $point corner tt]
-    set deck [beibias::sweep::deck $broken]
-    set deck [string map {"hsense sense 0 vmeter 1" "hsense sense 0 vnothere 1"} $deck]
+test run-failed {a failed table run fails and names its run folder} -body {
+    set deck [beibias::sweep::deck [lmap block $pair {dict replace $block corner tt}]]
+    set deck [string map {"hnoise2 noise2 noise1 vmeter2 1" "hnoise2 noise2 noise1 vnothere 1"} $deck]
     file mkdir $folder/decks
-    set channel [open $folder/decks/broken.sp w]
-    puts -nonewline $channel $deck
-    close $channel
+    write_text $folder/decks/broken.sp $deck
     beibias::spice::run $folder/decks/broken.sp $folder/broken {} [beibias::sweep::steps]
 } -returnCodes error -match glob -result {ngspice * in build/tests/sweep/broken: *}
 
-test run-one {one real point runs, parses and reads back} -body {
-    set single [dict replace $point kind general l 1 stack 1 w 1.0 temp 27 corner tt]
-    set result [beibias::sweep::run [list $single] $folder/runs 1]
-    set back [beibias::sweep::read_rows [lindex [dict get $result paths] 0]]
-    list [expr {[dict get $back header] eq $single}] [llength [dict get $back rows]]
-} -result {1 151}
+test run-one {two real blocks run in one table deck, parse and read back} -body {
+    set blocks [lmap vds {0.1 0.6} {
+        dict merge [dict create kind general device sg13_lv_nmos corner tt temp 27 vds $vds] \
+            [beibias::sweep::geometry general sg13_lv_nmos 1]
+    }]
+    set result [beibias::sweep::run $blocks $folder/runs 1]
+    set back [lmap path [dict get $result paths] {beibias::sweep::read_rows $path}]
+    list [llength [dict get $result seconds]] [lmap item $back {expr {[dict get $item header] in $blocks}}] \
+        [lmap item $back {llength [dict get $item rows]}]
+} -result {1 {1 1} {151 151}}
 
 test rows-missing {a missing sweep result fails} -body {
-    beibias::sweep::read_rows $folder/nothere/rows
-} -returnCodes error -result {sweep result build/tests/sweep/nothere/rows is missing}
+    beibias::sweep::read_rows $folder/nothere.rows
+} -returnCodes error -result {sweep result build/tests/sweep/nothere.rows is missing}
 
 test rows-no-header {a sweep result without its header fails} -body {
-    set path $folder/headless_rows
-    set channel [open $path w]
-    puts $channel "row 0.3 1e-8 2e-7 1e-9 1 2 3 4 5 6 7 8 9"
-    close $channel
-    beibias::sweep::read_rows $path
-} -returnCodes error -result {sweep result build/tests/sweep/headless_rows has no single header}
+    beibias::sweep::read_rows [write_text $folder/headless.rows "row 0.3 1e-8 2e-7 1e-9 1 2 3 4 5 6 7 8 9\n"]
+} -returnCodes error -result {sweep result build/tests/sweep/headless.rows has no single header}
 
 test rows-garbled {a sweep result with a garbled row fails} -body {
-    set path $folder/garbled_rows
-    set channel [open $path w]
-    puts $channel [list header $point]
-    puts $channel "row 0.3 1e-8 2e-7 1e-9 1 2 3 4 5 6 7 8 x"
-    close $channel
-    beibias::sweep::read_rows $path
-} -returnCodes error -result {sweep result build/tests/sweep/garbled_rows: unparsed value 'x' in line: row 0.3 1e-8 2e-7 1e-9 1 2 3 4 5 6 7 8 x}
+    beibias::sweep::read_rows [write_text $folder/garbled.rows \
+        "[list header $point]\nrow 0.3 1e-8 2e-7 1e-9 1 2 3 4 5 6 7 8 x\n"]
+} -returnCodes error -result {sweep result build/tests/sweep/garbled.rows: unparsed value 'x' in line: row 0.3 1e-8 2e-7 1e-9 1 2 3 4 5 6 7 8 x}
+
+test rows-short {a sweep result with a row short of a value fails} -body {
+    beibias::sweep::read_rows [write_text $folder/short.rows \
+        "[list header $point]\nrow 0.3 1e-8 2e-7 1e-9 1 2 3 4 5 6 7 8\n"]
+} -returnCodes error -match glob -result {sweep result build/tests/sweep/short.rows: a 'row' line holds 12 values where 13 belong: *}
 
 cleanupTests
