@@ -26,6 +26,7 @@ namespace eval beibias::sweep {
     variable gate_offset 0.001          ;# V, either side, for gm
     variable drain_offset 0.005         ;# of VDS, either side, for gds
     variable sense_gain 1e12            ;# V/A
+    variable raw_file noise.raw
     variable options "reltol=1e-6 vntol=1e-9 noopiter gminfactor=1000"
 }
 
@@ -196,6 +197,7 @@ proc beibias::sweep::block_lines {index point} {
 
 proc beibias::sweep::deck {points} {
     variable frequencies
+    variable raw_file
     variable gate_low
     variable gate_high
     variable gate_step
@@ -248,21 +250,14 @@ proc beibias::sweep::deck {points} {
     }
     lappend lines "destroy all"
 
-    # Noise runs
+    # Noise runs. Each run's spectral plot goes to a binary raw file, because
+    # printing the contributions of several hundred devices by name took a
+    # third of the run.
     set gates [lmap gate [noise_voltages] {format %.2f [expr {$sign * $gate}]}]
-    lappend lines "foreach gate $gates" "  alter vg dc=\$gate" \
+    lappend lines "set filetype=binary" "set appendwrite" "foreach gate $gates" "  alter vg dc=\$gate" \
         "  noise v(noise$count) vg dec 1 [lindex $frequencies 0] [lindex $frequencies end] 1" \
-        "  setplot previous" "  echo frequencies \$&frequency"
-    set index 0
-    foreach point $points {
-        incr index
-        set fingers {}
-        for {set finger 1} {$finger <= [dict get $point stack]} {incr finger} {
-            lappend fingers "\$&onoise_n.x${index}f$finger.n$device"
-        }
-        lappend lines "  echo noise$index \$gate [join $fingers]"
-    }
-    lappend lines "  destroy all" "end" ".endc" ".end"
+        "  setplot previous" "  echo frequencies \$&frequency" "  echo noise \$gate" \
+        "  write $raw_file" "  destroy all" "end" ".endc" ".end"
     return [join $lines \n]\n
 }
 
@@ -275,9 +270,10 @@ proc beibias::sweep::steps {} {
 # Turns one table run's log into a dict of block name and rows of |VGS|, ID,
 # gm, gds and Sid at each frequency, with the signs of a PMOS taken out. ID
 # is the current through the 0 V meter into the drain, so leakage can give
-# it either sign. The spectrum is that of .noise at the noise gate voltages
-# and interpolated between them.
-proc beibias::sweep::parse {points text} {
+# it either sign. 'spectra' holds one dict of block and spectrum a noise
+# run, as read_noise returns them. The spectrum is that of .noise at the
+# noise gate voltages and interpolated between them.
+proc beibias::sweep::parse {points text spectra} {
     variable frequencies
     set first [lindex $points 0]
     set table [table_name $first]
@@ -333,37 +329,32 @@ proc beibias::sweep::parse {points text} {
     }
 
     set noise_gates [noise_voltages]
+    set runs [beibias::spice::rows $text noise 1]
+    if {[llength $runs] != [llength $noise_gates] || [llength $spectra] != [llength $noise_gates]} {
+        error "run $table printed [llength $runs] noise runs and wrote [llength $spectra] where [llength $noise_gates] belong"
+    }
+    foreach run $runs gate $noise_gates {
+        if {abs($sign * [lindex $run 0] - $gate) > 1e-6} {
+            error "run $table ran noise at [lindex $run 0] V where $gate V belongs"
+        }
+    }
     set result [dict create]
     set index 0
     foreach point $points {
         incr index
-        set stack [dict get $point stack]
-        set runs [beibias::spice::rows $text noise$index [expr {1 + $count * $stack}]]
-        if {[llength $runs] != [llength $noise_gates]} {
-            error "run $table printed [llength $runs] noise points for block $index where [llength $noise_gates] belong"
-        }
-        set spectra [dict create]
-        foreach run $runs gate $noise_gates {
-            if {abs($sign * [lindex $run 0] - $gate) > 1e-6} {
-                error "run $table printed noise of block $index at [lindex $run 0] V where $gate V belongs"
+        set block_spectra [dict create]
+        foreach gate $noise_gates run $spectra {
+            if {![dict exists $run $index]} {
+                error "run $table wrote no noise for block $index"
             }
-            set spectrum {}
-            for {set frequency 0} {$frequency < $count} {incr frequency} {
-                set sum 0.0
-                for {set finger 0} {$finger < $stack} {incr finger} {
-                    set value [lindex $run [expr {1 + $finger * $count + $frequency}]]
-                    set sum [expr {$sum + $value * $value}]
-                }
-                lappend spectrum $sum
-            }
-            dict set spectra $gate $spectrum
+            dict set block_spectra $gate [dict get $run $index]
         }
         set rows {}
         foreach gate $gates current [dict get $columns(current) $index] \
                 gm [dict get $columns(gm) $index] gds [dict get $columns(gds) $index] {
             lappend rows [list $gate [expr {$sign * $current}] $gm $gds]
         }
-        dict set result [name $point] [interpolate [lreverse $rows] $spectra]
+        dict set result [name $point] [interpolate [lreverse $rows] $block_spectra]
     }
     return $result
 }
@@ -496,6 +487,92 @@ proc beibias::sweep::spline_at {curve x} {
         * $span * $span / 6.0}]
 }
 
+# NOISE FILE
+# Reads the binary raw file of the noise runs, one plot a run, and returns
+# one dict a run of block index and spectrum, each the sum of the squared
+# contributions of the block's fingers. Every plot must carry the header of
+# the first one apart from its date, the table's frequencies and finite
+# values.
+proc beibias::sweep::read_noise {points path} {
+    variable frequencies
+    if {![file exists $path]} {
+        error "noise file $path is missing"
+    }
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    set size [string length $data]
+    binary scan $data a[expr {min($size, 4000000)}] head
+    set end [string first "\nBinary:\n" $head]
+    if {![string match "Title: *" $head] || $end < 0} {
+        error "noise file $path has no raw header"
+    }
+    set header [string range $head 0 [expr {$end + 8}]]
+    set length [string length $header]
+    if {![regexp -line {^No. Variables: (\d+)$} $header - variables]
+            || ![regexp -line {^No. Points: (\d+)$} $header - count]
+            || $count != [llength $frequencies]} {
+        error "noise file $path has no variable count or another frequency count than [llength $frequencies]"
+    }
+    set plotname [string first "\nPlotname:" $header]
+    set body [string range $header $plotname end]
+
+    # Columns of the fingers' totals
+    set columns [dict create]
+    set fingers [dict create]
+    foreach {- number name} [regexp -all -inline -line {^\t(\d+)\t(\S+)\t} $header] {
+        dict set columns $name $number
+    }
+    set index 0
+    foreach point $points {
+        incr index
+        set device [dict get $point device]
+        for {set finger 1} {$finger <= [dict get $point stack]} {incr finger} {
+            set name onoise_n.x${index}f$finger.n$device
+            if {![dict exists $columns $name]} {
+                error "noise file $path has no column $name"
+            }
+            dict lappend fingers $index [dict get $columns $name]
+        }
+    }
+    if {[dict get $columns frequency] != 0} {
+        error "noise file $path does not start with the frequency"
+    }
+
+    set plot [expr {$length + 8 * $variables * $count}]
+    if {$size % $plot != 0} {
+        error "noise file $path holds [expr {double($size) / $plot}] plots"
+    }
+    set runs {}
+    for {set offset 0} {$offset < $size} {incr offset $plot} {
+        binary scan $data @${offset}a$length seen
+        if {![string match "Title: *" $seen] || [string range $seen [string first "\nPlotname:" $seen] end] ne $body} {
+            error "noise file $path has a plot at byte $offset with another header"
+        }
+        set run [dict create]
+        for {set point 0} {$point < $count} {incr point} {
+            set base [expr {$offset + $length + 8 * $variables * $point}]
+            binary scan $data @${base}q frequency
+            if {abs($frequency / [lindex $frequencies $point] - 1.0) > 1e-6} {
+                error "noise file $path has $frequency Hz where [lindex $frequencies $point] Hz belongs"
+            }
+            dict for {block numbers} $fingers {
+                set sum 0.0
+                foreach number $numbers {
+                    binary scan $data @[expr {$base + 8 * $number}]q value
+                    if {![beibias::finite $value]} {
+                        error "noise file $path has a value '$value' at byte [expr {$base + 8 * $number}]"
+                    }
+                    set sum [expr {$sum + $value * $value}]
+                }
+                dict lappend run $block $sum
+            }
+        }
+        lappend runs $run
+    }
+    return $runs
+}
+
 # RUN
 # Runs every table of 'points' in a run folder of its own under 'folder',
 # and writes each block's settings and rows to a file beside the log as its
@@ -523,7 +600,10 @@ proc beibias::sweep::rows_path {folder point} {
 }
 
 proc beibias::sweep::write_rows {points folder text} {
-    set blocks [parse $points $text]
+    variable raw_file
+    set path [file join $folder $raw_file]
+    set blocks [parse $points $text [read_noise $points $path]]
+    file delete $path
     set paths {}
     foreach point $points {
         set path [rows_path $folder $point]

@@ -6,12 +6,9 @@ set point [dict create kind unit device sg13_lv_pmos corner ss temp 125 vds 0.6 
 set pair [list [dict replace $point stack 1] $point]
 
 # Log text of a run of 'pair' as its deck prints it, from the sweep's own
-# grid. The PMOS current is -I0 exp(VSG/0.05), gm and gds follow from it, and
-# each finger's noise amplitude is sqrt(f0 I / f), so the summed spectrum
-# over ID is smooth in VGS and the spline between noise points is exact.
+# grid. The PMOS current is -I0 exp(VSG/0.05), and gm and gds follow from it.
 proc log_text {temp {edit {}}} {
     set gates [lreverse [beibias::sweep::gate_voltages]]
-    set frequencies $beibias::sweep::frequencies
     set lines [list "Doing analysis at TEMP = $temp and TNOM = 27.000000" \
         "gates [lmap gate $gates {expr {-$gate}}]"]
     foreach index {1 2} {
@@ -21,23 +18,61 @@ proc log_text {temp {edit {}}} {
             "gds $index [lmap current $currents {expr {-$current / 50.0}}]"
     }
     foreach gate [beibias::sweep::noise_voltages] {
-        lappend lines "frequencies [join $frequencies]"
-        foreach index {1 2} stack {1 3} {
-            set current [expr {1e-9 * $index * exp($gate / 0.05)}]
-            set values {}
-            for {set finger 0} {$finger < $stack} {incr finger} {
-                foreach frequency $frequencies {
-                    lappend values [expr {sqrt(1e-20 * $current / $frequency / $stack)}]
-                }
-            }
-            lappend lines "noise$index [expr {-$gate}] $values"
-        }
+        lappend lines "frequencies [join $beibias::sweep::frequencies]" "noise [expr {-$gate}]"
     }
     set text [join $lines \n]\n
     foreach {from to} $edit {
         set text [regsub -line $from $text $to]
     }
     return $text
+}
+
+# Spectra of the noise runs of 'pair' as read_noise returns them: 1e-20 ID/f
+# in every block, so that ln(Sid/ID) is flat and the spline exact.
+proc spectra {} {
+    lmap gate [beibias::sweep::noise_voltages] {
+        set run [dict create]
+        foreach index {1 2} {
+            set current [expr {1e-9 * $index * exp($gate / 0.05)}]
+            dict set run $index [lmap frequency $beibias::sweep::frequencies {expr {1e-20 * $current / $frequency}}]
+        }
+        set run
+    }
+}
+
+# A binary raw file of 'runs' noise plots of 'pair' (two fingers of block 2
+# left out of the names with 'short'), each finger at 1e-10/sqrt(f) V/rtHz.
+proc raw_file {path runs {edit {}}} {
+    set names [list frequency inoise_spectrum onoise_n.x1f1.nsg13_lv_pmos onoise_n.x1f1.nsg13_lv_pmos_idid]
+    foreach finger {1 2 3} {
+        lappend names onoise_n.x2f$finger.nsg13_lv_pmos
+    }
+    lappend names onoise_spectrum
+    set header "Title: sg13_lv_pmos unit table sg13_lv_pmos_ss_125\nDate: today\nPlotname: Noise Spectral Density Curves\n"
+    append header "Flags: real\nNo. Variables: [llength $names]\nNo. Points: 9\nVariables:\n"
+    set number 0
+    foreach name $names {
+        append header "\t$number\t$name\tvoltage-density\n"
+        incr number
+    }
+    append header "Binary:\n"
+    foreach {from to} $edit {
+        set header [string map [list $from $to] $header]
+    }
+    set data ""
+    for {set run 0} {$run < $runs} {incr run} {
+        append data $header
+        foreach frequency $beibias::sweep::frequencies {
+            append data [binary format q $frequency]
+            foreach name [lrange $names 1 end] {
+                append data [binary format q [expr {1e-10 / sqrt($frequency)}]]
+            }
+        }
+    }
+    set channel [open $path wb]
+    puts -nonewline $channel $data
+    close $channel
+    return $path
 }
 
 proc write_text {path text} {
@@ -85,7 +120,7 @@ test deck-pmos-signs {a PMOS deck drives gate and drain below its source, from t
     set deck [beibias::sweep::deck $pair]
     list [regexp -line {^e2 supply2 0 scale 0 -0.600$} $deck] [regexp -line {^dc vg -1.20 0.30 0.01$} $deck] \
         [regexp {foreach gate 0.30 0.29 0.28 0.26 } $deck] \
-        [regexp -line {^  echo noise2 \$gate \$&onoise_n.x2f1.nsg13_lv_pmos \$&onoise_n.x2f2.nsg13_lv_pmos \$&onoise_n.x2f3.nsg13_lv_pmos$} $deck]
+        [regexp -line {^  write noise.raw$} $deck]
 } -result {1 1 1 1}
 
 test deck-steps {the step count is five sweeps and two analyses a noise run} -body {
@@ -102,7 +137,7 @@ test deck-two-tables {blocks of two tables in one deck stop it} -body {
 
 # PARSER
 test parse-pmos {a PMOS block comes back with VSG, source current and positive gm and gds} -body {
-    set blocks [beibias::sweep::parse $pair [log_text 125.000000]]
+    set blocks [beibias::sweep::parse $pair [log_text 125.000000] [spectra]]
     set rows [dict get $blocks sg13_lv_pmos_ss_125_vds0.6_stack3]
     set row [lsearch -inline -index 0 $rows 0.30]
     list [dict keys $blocks] [llength $rows] [lindex $row 0] [format %.4g [lindex $row 1]] \
@@ -112,7 +147,7 @@ test parse-pmos {a PMOS block comes back with VSG, source current and positive g
 # Every finger adds 1e-20 ID/(3f) at a noise point, and ln(Sid/ID) is flat
 # between them, so the row between two noise points comes back exact.
 test parse-spectrum {noise points sum the fingers, and rows between them follow the spline} -body {
-    set blocks [beibias::sweep::parse $pair [log_text 125.000000]]
+    set blocks [beibias::sweep::parse $pair [log_text 125.000000] [spectra]]
     set rows [dict get $blocks sg13_lv_pmos_ss_125_vds0.6_stack3]
     lmap gate {0.40 0.41 0.47} {
         set row [lsearch -inline -index 0 $rows $gate]
@@ -121,48 +156,110 @@ test parse-spectrum {noise points sum the fingers, and rows between them follow 
 } -result {1.000000 1.000000 1.000000}
 
 test parse-temperature {a log simulated at another temperature fails} -body {
-    beibias::sweep::parse $pair [log_text 27.000000]
+    beibias::sweep::parse $pair [log_text 27.000000] [spectra]
 } -returnCodes error -result {run sg13_lv_pmos_ss_125 simulated at 27.000000 C where 125 C was set}
 
 test parse-garbled {a dc line cut short fails} -body {
-    beibias::sweep::parse $pair [log_text 125 {{^(gm 2( \S+){100}).*$} {\1}}]
+    beibias::sweep::parse $pair [log_text 125 {{^(gm 2( \S+){100}).*$} {\1}}] [spectra]
 } -returnCodes error -match glob -result {a 'gm' line holds 101 values where 152 belong: *}
 
-test parse-split {a noise line split by a note fails rather than reading short} -body {
-    beibias::sweep::parse $pair [log_text 125 {{^(noise1 -0.4 .*)$} {\1Note: Starting dynamic gmin stepping}}]
-} -returnCodes error -match glob -result {a 'noise1' line holds 14 values where 10 belong: *}
+test parse-split {a dc line split by a note fails rather than reading short} -body {
+    beibias::sweep::parse $pair [log_text 125 {{^(gm 1 .*)$} {\1Note: Starting dynamic gmin stepping}}] [spectra]
+} -returnCodes error -match glob -result {a 'gm' line holds 156 values where 152 belong: *}
 
 test parse-unparsed {a value that is no number fails} -body {
-    beibias::sweep::parse $pair [log_text 125 {{^(gds 1 \S+) \S+} {\1 nan}}]
+    beibias::sweep::parse $pair [log_text 125 {{^(gds 1 \S+) \S+} {\1 nan}}] [spectra]
 } -returnCodes error -match glob -result {unparsed value 'nan' in line: gds 1 *}
 
 test parse-frequencies {a run at other frequencies fails} -body {
-    beibias::sweep::parse $pair [log_text 125 {{^frequencies 1 10 } {frequencies 2 10 }}]
+    beibias::sweep::parse $pair [log_text 125 {{^frequencies 1 10 } {frequencies 2 10 }}] [spectra]
 } -returnCodes error -match glob -result {run sg13_lv_pmos_ss_125 printed frequencies 2 10 *}
 
 test parse-gates {a sweep over other gate voltages fails} -body {
-    beibias::sweep::parse $pair [log_text 125 {{^gates -1.2 } {gates -1.3 }}]
+    beibias::sweep::parse $pair [log_text 125 {{^gates -1.2 } {gates -1.3 }}] [spectra]
 } -returnCodes error -match glob -result {run sg13_lv_pmos_ss_125 swept the gate over -1.3 *}
 
 test parse-missing-block {a run that printed gds for one block only fails} -body {
-    beibias::sweep::parse $pair [log_text 125 {{^gds 2 .*$} {}}]
+    beibias::sweep::parse $pair [log_text 125 {{^gds 2 .*$} {}}] [spectra]
 } -returnCodes error -result {run sg13_lv_pmos_ss_125 printed gds for 1 of 2 blocks}
 
 test parse-twice {a block printed twice fails} -body {
-    beibias::sweep::parse $pair [log_text 125 {{^(current 1 .*)$} "\\1\n\\1"}]
+    beibias::sweep::parse $pair [log_text 125 {{^(current 1 .*)$} "\\1\n\\1"}] [spectra]
 } -returnCodes error -result {run sg13_lv_pmos_ss_125 printed a current line for block '1' of 2 blocks}
 
-test parse-noise-count {a run with a noise point missing fails} -body {
-    beibias::sweep::parse $pair [log_text 125 {{^noise2 -0.6 .*$} {}}]
-} -returnCodes error -result {run sg13_lv_pmos_ss_125 printed 52 noise points for block 2 where 53 belong}
+test parse-noise-count {a run with a noise run missing fails} -body {
+    beibias::sweep::parse $pair [log_text 125 {{^noise -0.6$} {}}] [spectra]
+} -returnCodes error -result {run sg13_lv_pmos_ss_125 printed 52 noise runs and wrote 53 where 53 belong}
 
-test parse-noise-gate {a noise point at another gate voltage fails} -body {
-    beibias::sweep::parse $pair [log_text 125 {{^noise1 -0.6 } {noise1 -0.61 }}]
-} -returnCodes error -result {run sg13_lv_pmos_ss_125 printed noise of block 1 at -0.61 V where 0.60 V belongs}
+test parse-spectra-count {a noise file short of a run fails} -body {
+    beibias::sweep::parse $pair [log_text 125] [lrange [spectra] 1 end]
+} -returnCodes error -result {run sg13_lv_pmos_ss_125 printed 53 noise runs and wrote 52 where 53 belong}
+
+test parse-spectra-block {a noise run without a block fails} -body {
+    set runs [spectra]
+    lset runs 7 [dict remove [lindex $runs 7] 2]
+    beibias::sweep::parse $pair [log_text 125] $runs
+} -returnCodes error -result {run sg13_lv_pmos_ss_125 wrote no noise for block 2}
+
+test parse-noise-gate {a noise run at another gate voltage fails} -body {
+    beibias::sweep::parse $pair [log_text 125 {{^noise -0.6$} {noise -0.61}}] [spectra]
+} -returnCodes error -result {run sg13_lv_pmos_ss_125 ran noise at -0.61 V where 0.60 V belongs}
 
 test parse-no-temperature {a log without its analysis temperature fails} -body {
-    beibias::sweep::parse $pair [log_text 125 {{^Doing analysis.*$} {}}]
+    beibias::sweep::parse $pair [log_text 125 {{^Doing analysis.*$} {}}] [spectra]
 } -returnCodes error -result {run sg13_lv_pmos_ss_125 printed no analysis temperature}
+
+# NOISE FILE
+test noise-file-read {each block's spectrum is the sum of its fingers' squared contributions} -body {
+    set runs [beibias::sweep::read_noise $pair [raw_file $folder/good.raw 3]]
+    list [llength $runs] [lmap index {1 2} {format %.4g [lindex [dict get [lindex $runs 2] $index] 0]}] \
+        [format %.4g [lindex [dict get [lindex $runs 0] 2] end]]
+} -result {3 {1e-20 3e-20} 3e-28}
+
+test noise-file-missing {a missing noise file fails} -body {
+    beibias::sweep::read_noise $pair $folder/nothere.raw
+} -returnCodes error -result {noise file build/tests/sweep/nothere.raw is missing}
+
+test noise-file-column {a noise file without a finger's column fails} -body {
+    beibias::sweep::read_noise $pair [raw_file $folder/column.raw 2 {x2f3 x2f4}]
+} -returnCodes error -result {noise file build/tests/sweep/column.raw has no column onoise_n.x2f3.nsg13_lv_pmos}
+
+test noise-file-points {a noise file at another number of frequencies fails} -body {
+    beibias::sweep::read_noise $pair [raw_file $folder/points.raw 2 {{No. Points: 9} {No. Points: 8}}]
+} -returnCodes error -result {noise file build/tests/sweep/points.raw has no variable count or another frequency count than 9}
+
+test noise-file-cut {a noise file cut inside a plot fails} -body {
+    set path [raw_file $folder/cut.raw 2]
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    set channel [open $path wb]
+    puts -nonewline $channel [string range $data 0 end-8]
+    close $channel
+    beibias::sweep::read_noise $pair $path
+} -returnCodes error -match glob -result {noise file build/tests/sweep/cut.raw holds 1.9* plots}
+
+test noise-file-header {a plot with other names than the first fails} -body {
+    set first [raw_file $folder/first.raw 1]
+    set second [raw_file $folder/second.raw 1 {nsg13_lv_pmos_idid nsg13_lv_pmos_igig}]
+    set data ""
+    foreach path [list $first $second] {
+        set channel [open $path rb]
+        append data [read $channel]
+        close $channel
+    }
+    set channel [open $folder/mixed.raw wb]
+    puts -nonewline $channel $data
+    close $channel
+    beibias::sweep::read_noise $pair $folder/mixed.raw
+} -returnCodes error -match glob -result {noise file build/tests/sweep/mixed.raw has a plot at byte * with another header}
+
+test noise-file-garbled {a noise file without a raw header fails} -body {
+    set channel [open $folder/garbled.raw wb]
+    puts -nonewline $channel "no header here"
+    close $channel
+    beibias::sweep::read_noise $pair $folder/garbled.raw
+} -returnCodes error -result {noise file build/tests/sweep/garbled.raw has no raw header}
 
 # INTERPOLATION
 test interpolate-leakage {rows below the last noise point with a positive current are left out} -body {
