@@ -24,7 +24,7 @@ namespace eval beibias::sweep {
     variable noise_gates {}
 
     variable gate_offset 0.001          ;# V, either side, for gm
-    variable drain_offset 0.005         ;# of VDS, either side, for gds
+    variable drain_offset 0.0025        ;# of VDS, either side, for gds
     variable sense_gain 1e12            ;# V/A
     variable raw_file noise.raw
     variable options "reltol=1e-6 vntol=1e-9 noopiter gminfactor=1000"
