@@ -298,6 +298,146 @@ test bound-stack {a stack count just past either end of the unit table stops} -b
     set messages
 } -result {{lookup outside the table in sg13_lv_nmos tt 27 C: stack 0.99 is below the least stack 1} {lookup outside the table in sg13_lv_nmos tt 27 C: stack 32.02 is above the greatest stack 32}}
 
+# AGAINST TODAY'S TABLES AND A FULL NOISE RUN
+# Misses of the built tables against a list of entries, each "kind device
+# corner temp vds geometry vgs" and its values, as text naming the entry.
+proc entry_misses {tables fixture columns tolerance} {
+    set misses {}
+    foreach line [split [beibias::read_file $fixture] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        lassign $line kind device corner temp vds geometry vgs
+        set expected [lrange $line 7 end]
+        set where "$kind $device $corner $temp vds $vds geometry $geometry vgs $vgs"
+        set path [file join $tables $kind [string map {- m} ${device}_${corner}_$temp].table]
+        if {[catch {beibias::tables::read_table $path} table]} {
+            lappend misses "$where: $table"
+            continue
+        }
+        set axis [expr {$kind eq "general" ? "l" : "stack"}]
+        if {[catch {beibias::tables::find_block [dict get $table blocks] $axis $geometry $vds $path} block]} {
+            lappend misses "$where: $block"
+            continue
+        }
+        set row [lsearch -inline -real -index 0 [dict get $block rows] $vgs]
+        if {$row eq ""} {
+            lappend misses "$where: no row"
+            continue
+        }
+        foreach column $columns value $expected {
+            set index [lsearch $beibias::tables::columns $column]
+            set seen [lindex $row $index]
+            if {abs($seen / $value - 1.0) > $tolerance} {
+                lappend misses "$where: $column [format %.6g $seen] against [format %.6g $value]"
+            }
+        }
+    }
+    return $misses
+}
+
+# A case table folder holding the small table as the general NMOS table at tt, 27 C.
+set case_tables [file join $folder case_tables]
+file mkdir [file join $case_tables general]
+file copy -force $cases/small.table [file join $case_tables general sg13_lv_nmos_tt_27.table]
+set fixture_cases [write_text $folder/entries.txt [join {
+    "# hand-written entries of the small table, one just inside and one just past the limit in each column"
+    "general sg13_lv_nmos tt 27 0.2 1 0.10 1.0009e-9 29.973 20.018"
+    "general sg13_lv_nmos tt 27 0.2 1 0.20 1.0011e-8 27.9692 24.0264"
+} \n]\n]
+
+test entries-limits {an entry 0.09 % off passes and one 0.11 % off fails, in each column} -body {
+    entry_misses $case_tables $fixture_cases {idw gm_id gm_gds} 0.001
+} -result {{general sg13_lv_nmos tt 27 vds 0.2 geometry 1 vgs 0.20: idw 1e-08 against 1.0011e-08} {general sg13_lv_nmos tt 27 vds 0.2 geometry 1 vgs 0.20: gm_id 28 against 27.9692} {general sg13_lv_nmos tt 27 vds 0.2 geometry 1 vgs 0.20: gm_gds 24 against 24.0264}}
+
+test entries-missing {an entry outside a block's rows and a table never built are misses} -body {
+    set path [write_text $folder/entries_missing.txt [join {
+        "general sg13_lv_nmos tt 27 0.2 1 0.05 1e-9 1 1"
+        "general sg13_lv_nmos tt 125 0.2 1 0.25 1e-9 1 1"
+    } \n]\n]
+    set misses [entry_misses $case_tables $path {idw gm_id gm_gds} 0.001]
+    list [llength $misses] [lindex $misses 0] [string match "*sg13_lv_nmos_tt_125.table is missing*" [lindex $misses 1]]
+} -result {2 {general sg13_lv_nmos tt 27 vds 0.2 geometry 1 vgs 0.05: no row} 1}
+
+# tests/cases/tables/entries_bf21ba0.txt holds 214 entries of the tables of
+# commit bf21ba0, which ran one deck a block with op and tf at every point.
+test entries-bf21ba0 {ID/W, gm/ID and gm/gds of the built tables lie within 0.1 % of those of commit bf21ba0} -body {
+    entry_misses build/tables $cases/entries_bf21ba0.txt {idw gm_id gm_gds} 0.001
+} -result {}
+
+# tests/cases/tables/noise_full_*.txt hold the flicker and gamma columns of
+# one unit table of each device built with .noise at every gate voltage.
+proc noise_misses {kind device corner temp fixture} {
+    set table [beibias::tables::cached [beibias::tables::path $kind $device $corner $temp]]
+    set axis [expr {$kind eq "general" ? "l" : "stack"}]
+    set reference [dict create]
+    foreach line [split [beibias::read_file $fixture] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        lassign $line vds geometry vgs flicker gamma
+        dict set reference [list [expr {double($vds)}] [expr {double($geometry)}] [format %.2f $vgs]] [list $flicker $gamma]
+    }
+    if {[dict size $reference] == 0} {
+        return [list "no rows in $fixture"]
+    }
+    set misses {}
+    foreach block [dict get $table blocks] {
+        foreach row [dict get $block rows] {
+            set key [list [expr {double([dict get $block vds])}] [expr {double([dict get $block $axis])}] \
+                [format %.2f [lindex $row 0]]]
+            if {![dict exists $reference $key]} {
+                lappend misses "$key: row not in the full noise run"
+                continue
+            }
+            lassign [dict get $reference $key] flicker gamma
+            dict unset reference $key
+            foreach name {flicker gamma} index {4 6} {
+                set error [expr {abs([lindex $row $index] / [set $name] - 1.0)}]
+                if {$error > 0.01} {
+                    lappend misses "$key: $name off by [format %.2f [expr {100 * $error}]] %"
+                }
+            }
+        }
+    }
+    foreach key [dict keys $reference] {
+        lappend misses "$key: row of the full noise run not in the table"
+    }
+    return $misses
+}
+
+test noise-limits {flicker and gamma just past 1 % fail, just inside pass, and rows on one side only fail} -setup {
+    set saved $beibias::tables::folder
+    set beibias::tables::folder $case_tables
+} -body {
+    set path [write_text $folder/noise_small.txt [join {
+        "# hand-written from the small table"
+        "0.2 1 0.10 1.0099e-10 0.6"
+        "0.2 1 0.20 2.0203e-10 0.7"
+        "0.2 1 0.30 3e-10 0.79199"
+        "0.2 1 0.40 3e-10 0.8"
+    } \n]\n]
+    set misses [noise_misses general sg13_lv_nmos tt 27 $path]
+    list [llength $misses] [lrange $misses 0 2] [lindex $misses end]
+} -cleanup {
+    set beibias::tables::folder $saved
+} -result {12 {{0.2 1.0 0.20: flicker off by 1.00 %} {0.2 1.0 0.30: gamma off by 1.01 %} {0.2 4.0 0.14: row not in the full noise run}} {0.2 1.0 0.40: row of the full noise run not in the table}}
+
+test noise-empty {a full noise run without rows fails} -setup {
+    set saved $beibias::tables::folder
+    set beibias::tables::folder $case_tables
+} -body {
+    noise_misses general sg13_lv_nmos tt 27 [write_text $folder/noise_empty.txt "# nothing\n"]
+} -cleanup {
+    set beibias::tables::folder $saved
+} -result {{no rows in build/tests/tables/noise_empty.txt}}
+
+foreach device {sg13_lv_nmos sg13_lv_pmos} {
+    test noise-interpolated-$device "flicker and gamma of the unit $device table at tt, 27 C lie within 1 % of .noise at every gate voltage" -body {
+        noise_misses unit $device tt 27 $cases/noise_full_unit_${device}_tt_27.txt
+    } -result {}
+}
+
 # COMMAND
 test command-lookup {the lookup command prints every column but ID/W} -body {
     set lines [split [exec tclsh beibias/beibias lookup general sg13_lv_nmos tt 27 0.6 1 1e-8] \n]
