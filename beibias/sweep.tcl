@@ -138,11 +138,11 @@ proc beibias::sweep::name {point} {
     return [string map {- m} "${device}_${corner}_${temp}_vds${vds}_$geometry"]
 }
 
-# DECK
-# Source and bulk sit at 0 V. A PMOS gets negative gate and drain voltages,
-# so the same loop serves both devices. The drain current flows through a
-# 0 V meter, and a CCVS turns it into the voltage that .noise needs.
-# The device or stack with its sources. The drain voltage is signed.
+# ONE DEVICE
+# The device or stack of one point with its sources, as the predictor's
+# decks run it. Source and bulk sit at 0 V, and a PMOS gets negative gate
+# and drain voltages. The drain current flows through a 0 V meter, and a
+# CCVS turns it into the voltage that .noise needs. The drain is signed.
 proc beibias::sweep::circuit {device drain w l stack} {
     set lines [list "vg g 0 dc 0 ac 1" "vd supply 0 $drain" "vmeter supply d 0" "hsense sense 0 vmeter 1"]
     set top d
@@ -153,7 +153,6 @@ proc beibias::sweep::circuit {device drain w l stack} {
     }
     return $lines
 }
-
 
 # TABLE DECK
 # One deck sweeps every block of a table. The gates of all blocks hang on
