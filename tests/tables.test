@@ -303,10 +303,12 @@ test bound-stack {a stack count just past either end of the unit table stops} -b
 # corner temp vds geometry vgs" and its values, as text naming the entry.
 proc entry_misses {tables fixture columns tolerance} {
     set misses {}
+    set count 0
     foreach line [split [beibias::read_file $fixture] \n] {
         if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
             continue
         }
+        incr count
         lassign $line kind device corner temp vds geometry vgs
         set expected [lrange $line 7 end]
         set where "$kind $device $corner $temp vds $vds geometry $geometry vgs $vgs"
@@ -332,6 +334,9 @@ proc entry_misses {tables fixture columns tolerance} {
                 lappend misses "$where: $column [format %.6g $seen] against [format %.6g $value]"
             }
         }
+    }
+    if {$count == 0} {
+        lappend misses "no entries in $fixture"
     }
     return $misses
 }
@@ -359,8 +364,20 @@ test entries-missing {an entry outside a block's rows and a table never built ar
     list [llength $misses] [lindex $misses 0] [string match "*sg13_lv_nmos_tt_125.table is missing*" [lindex $misses 1]]
 } -result {2 {general sg13_lv_nmos tt 27 vds 0.2 geometry 1 vgs 0.05: no row} 1}
 
+test entries-empty {a list without entries fails} -body {
+    entry_misses $case_tables $folder/nothere.txt {idw gm_id gm_gds} 0.001
+} -result {{no entries in build/tests/tables/nothere.txt}}
+
 # tests/cases/tables/entries_bf21ba0.txt holds 214 entries of the tables of
 # commit bf21ba0, which ran one deck a block with op and tf at every point.
+test entries-coverage {the list covers both devices, three corners, three temperatures, two drains and a stack} -body {
+    set entries [lsearch -all -inline -not -glob [split [string trim [beibias::read_file $cases/entries_bf21ba0.txt]] \n] "#*"]
+    list [llength $entries] [lsort -unique [lmap entry $entries {lindex $entry 1}]] \
+        [lsort -unique [lmap entry $entries {lindex $entry 2}]] [lsort -unique -integer [lmap entry $entries {lindex $entry 3}]] \
+        [lsort -unique [lmap entry $entries {lindex $entry 4}]] [lsort -unique [lmap entry $entries {lrange $entry 0 0}]] \
+        [lsort -unique [lmap entry $entries {expr {[lindex $entry 0] eq "unit" ? [lindex $entry 5] : [continue]}}]]
+} -result {214 {sg13_lv_nmos sg13_lv_pmos} {ff ss tt} {-40 27 125} {0.2 1.0} {general unit} 4}
+
 test entries-bf21ba0 {ID/W, gm/ID and gm/gds of the built tables lie within 0.1 % of those of commit bf21ba0} -body {
     entry_misses build/tables $cases/entries_bf21ba0.txt {idw gm_id gm_gds} 0.001
 } -result {}
