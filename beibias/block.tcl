@@ -333,7 +333,7 @@ proc beibias::block::inner_nets {text} {
 }
 
 proc beibias::block::nets_control {nets vdd} {
-    set control [ramp $vdd {}]
+    set control [reference_ramp $vdd]
     foreach net $nets {
         lappend control "let net = v(xdut.$net)" "let value = net\[last\]" "echo node_$net = \$&value"
     }
@@ -412,14 +412,14 @@ proc beibias::block::nodeset {values nets opened_nets} {
 # The loop is broken at the follower's gate by a source in series, which
 # keeps the operating point; the gate is a far higher impedance than the
 # compensated node that drives it.
-# A supply ramp whose output current the later op is checked against.
+# The ramp of the nets run, whose output current the loop's op is checked
+# against. Both netlists are the same in DC.
 proc beibias::block::reference_ramp {vdd} {
     return [list {*}[ramp $vdd {}] "let ramp_iout = i(vout1)\[last\]" "echo ramp_iout = \$&ramp_iout"]
 }
 
 proc beibias::block::loop_control {vdd} {
     return [list \
-        {*}[reference_ramp $vdd] \
         "op" \
         "let op_iout = i(vout1)" \
         "echo op_iout = \$&op_iout" \
@@ -485,7 +485,6 @@ proc beibias::block::margin_holds {margin} {
 # 10 ns here, in 6 s of CPU against 46 s.
 proc beibias::block::ringing_control {vdd} {
     return [list \
-        {*}[reference_ramp $vdd] \
         "tran 10n 200u 0 0.1u" \
         "let current = i(vout1)" \
         "let op_iout = current\[0\]" \
@@ -727,7 +726,15 @@ proc beibias::block::check {sizing limits folder {workers 0}} {
             [ringing_control [dict get $typical vdd]] {gate node} \
             [list "vclose gate node 0" "istep 0 node pwl(0 0 10u 0 10.01u $ringing_step)" \
                 [nodeset [dict get $figures nets_tt_27] $nets $opened_nets]]]]
-    set figures [dict merge $figures [run_decks $loop_decks $workers]]
+    set loop_figures [run_decks $loop_decks $workers]
+    dict for {run values} $loop_figures {
+        set nets_run [expr {$run eq "ringing" ? "nets_tt_27" : "nets_[string range $run 5 end]"}]
+        if {![dict exists $figures $nets_run ramp_iout]} {
+            error "$run: no output current from the ramp of $nets_run"
+        }
+        dict set loop_figures $run ramp_iout [dict get $figures $nets_run ramp_iout]
+    }
+    set figures [dict merge $figures $loop_figures]
     set headroom {}
     set loops {}
     set startup {}

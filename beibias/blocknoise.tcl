@@ -108,6 +108,9 @@ proc beibias::blocknoise::noise_deck {netlist corner groups} {
 }
 
 # A unit ac current across the whole group, read at the output under test.
+# The op goes straight to source stepping, because gmin stepping fails at tt
+# first and took four fifths of a run, and source stepping alone gave the
+# same gains to six digits.
 proc beibias::blocknoise::gain_deck {netlist corner group} {
     variable temp
     variable vout
@@ -123,7 +126,8 @@ proc beibias::blocknoise::gain_deck {netlist corner group} {
         "  let point = hertz\[index\]" "  let value = gain\[index\]" \
         "  echo \"gain \$&point \$&value\"" "  let index = index + 1" "end"]
     return [beibias::block::deck "gain of [dict get $group name]" $netlist $corner $temp \
-        [dict get $corner vdd] $vout $control {} [list "iinject $drain $source dc 0 ac 1"]]
+        [dict get $corner vdd] $vout $control {} \
+        [list "iinject $drain $source dc 0 ac 1" ".option noopiter gminsteps=0"]]
 }
 
 # RAW FILE
