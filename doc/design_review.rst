@@ -227,8 +227,9 @@ describes, and both were entered because they held for the plan.
      - The forced case forces all five loop nets, labelled in the top cell,
        and the fault is judged at ss_wcs_cold and ss_bcs_cold.
      - Built: the bench forces all five nets, and the startup_open fault
-       fails spec:startup_current. With the branch opened, both cases stay
-       below 0.0001 nA at ss_wcs_cold and ss_bcs_cold at every supply
+       fails our row startup_current_cold, the startup_current limits at
+       ss_wcs_cold and ss_bcs_cold at 1.08 V. With the branch opened, both
+       cases stay below 0.0001 nA at those corners at every supply
        (``signoff sim`` of the patched copy). A copy of the CTAT current into
        n1 (core_ctat_copy) makes the state with the loop on and the core off
        start the core.
@@ -264,3 +265,141 @@ describes, and both were entered because they held for the plan.
      - Built in benches/startup.sp. The forced nets sit within 0.31 mV of
        their forced values at release at every corner and supply, and the
        forced case settles within 320 µs of the release.
+   * - L2
+     - The loop-gain run breaks the loop in a second netlist written from the
+       sizing, and the extracted netlist is flat and splits d3, so the phase
+       margin after layout cannot be measured that way.
+     - Medium to high
+     - A current step into the labelled d3 on the extracted netlist at every
+       corner and temperature, its overshoot turned into phase margin and
+       held to 45°. The loop-gain run stays on the schematic and is held
+       against the step run there.
+     - Built in benches/step.sp with our rows phase_margin (every corner at
+       −40, 27 and 125 °C) and phase_margin_cold (−40 °C). The least margin
+       after extraction is 58.86° at ss_bcs_cold, −40 °C. The planted fault
+       compensation_cut fails phase_margin_cold at all seven corners (22.6°
+       to 36.0°), and ``make check-step`` holds the schematic's step runs
+       within 10° of the loop gain.
+   * - L3
+     - The CI time with an RC-extracted netlist was not known, and 84
+       start-up transients with 420 extracted dc sweeps could pass the plan's
+       40 minutes.
+     - Medium
+     - Time one start-up run on the first extraction before the benches move
+       onto it, keep "rc", and shorten the transients if the budget needs it.
+     - .ci/run prints every step's wall and CPU time and the CPU time of the
+       whole run. The extracted start-up run took 51 s on KLU on the first
+       floorplan (doc/layout.md) and now about 12 s, and the recorded runs
+       are in doc/ci.md.
+
+Review of the later phase
+-------------------------
+
+The later phase (a CI that fits a machine of two cores, the 1 µA bias tree
+bias1u and the trimmed reference bias100t) was examined in the same way by
+two reviewers, one with the schematic's dc values and short runs of single
+trim units, the other with the block check's loop-gain decks, single mirrors
+and the kit's filler on a framed copy of the block. Its findings are numbered
+apart from those above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - .noise takes 29 to 50 % of a sweep deck's analysis time, and batching
+       saves only the kit load of about 0.11 s a deck, so a sweep target of
+       a tenth of today's CPU cannot be met.
+     - Medium
+     - The target is a third of today's CPU. .noise stays the source of the
+       noise columns and may run on a coarser gate grid, interpolated, where
+       a test holds the interpolated γ and flicker within 1 % of .noise at
+       every point of one table of each device.
+     - Built in beibias/sweep.tcl: one ngspice run a table, dc sweeps for
+       ID, gm and gds, .noise at 53 gate voltages with a spline between
+       them. Timed against the decks of commit bf21ba0 on four workers, the
+       table build took 26.7 % of their CPU at commit 8f8fc2c and 27.2 % at
+       91ecd31 (doc/tables.md, Build time). tests/tables.test holds 214 entries within 0.1 % of the
+       earlier tables (worst 0.030 %), and the interpolated unit tables at
+       tt, 27 °C against a full .noise run. That case misses for both
+       devices, by one row more at a flip of the fit rule (NMOS) and by
+       1.28 % of flicker at the last row of one block (PMOS), and both are
+       listed under misses.
+   * - C2
+     - Counting only the items with known times gives about 33 CPU-minutes
+       a block and 93 for three blocks, before the other benches, checks,
+       builds and faults, against a whole CI that must end within 60 minutes
+       on two cores.
+     - High
+     - Every block is budgeted. A fault is caught by a row of our own at the
+       points where it shows, not by a whole row at every corner. The step
+       bench starts from the dc operating point. The whole CI is held to
+       110 CPU-minutes and 60 minutes on two cores.
+     - Built for bias100n: .ci/run prints each step's wall and CPU time and
+       the CPU of the whole run, the rows iout_nominal, startup_time_cold,
+       startup_current_cold and phase_margin_cold catch the three faults
+       that reran whole rows, and the step and start-up benches run in 0.3
+       to 0.6 of their earlier CPU. The recorded runs on all cores and held
+       to two cores are in doc/ci.md.
+   * - T1
+     - At ff_bcs_hot the worst current over the iout row's conditions is
+       1.165 times the current at 27 °C, 1.2 V, so a part trimmed to 103 nA
+       reaches 120.0 nA against the plan's window.
+     - High
+     - The trimmed window over conditions is 85 to 125 nA.
+     - Not built yet (bias100t).
+   * - T2
+     - A binary five-bit trim with every step at most 2 % spans 1.62, less
+       than the corners' 1.92 with a spare code at each end.
+     - High
+     - Six bits, trim0 to trim5, spanning 2.26.
+     - Not built yet (bias100t).
+   * - T3
+     - A trim unit switched off by an NMOS still carries 25 % of its current
+       at tt, 27 °C and 93 % at ff, 125 °C.
+     - Medium
+     - Every trim switch is a PMOS on the source side, and the off units'
+       leakage at ff, 125 °C is counted in the window.
+     - Not built yet (bias100t).
+   * - B1
+     - Ten times the summing sinks on g3 turns the VGS/R2 loop's margin
+       negative (−68.1° at ff_bcs_hot, −40 °C).
+     - High
+     - The reference and its sinks stay near bias100n's currents, the
+       factor of ten is taken in the lines, and C_c is sized against the
+       load on g3.
+     - Not built yet (bias1u).
+   * - B2
+     - The kit's filler adds nothing to the bare block, and a framed, filled
+       copy reaches 27.65 % of Activ against the 35 % of AFil.g.
+     - High
+     - The block is a macro whose fill is the chip's. It draws no-fill marks
+       over its MIM plates and high-impedance wiring, and a study reruns the
+       dc, start-up and step benches on a filled, extracted copy.
+     - Not built yet (listed as unbuilt:layout/fill).
+   * - B3
+     - 1 µA NMOS sinks of leaf fingers change by 1.0 to 1.9 % over the
+       supply range, which takes the sinks' line change to 3.2 to 4.1 %
+       against a 3 % budget.
+     - Medium
+     - The sinks get a line budget of 4 % and are sized from the NMOS
+       tables.
+     - Not built yet (bias1u).
+   * - B4
+     - A reference at ten times bias100n's current draws 4.82 µA at
+       ss_bcs_cold against a 5 µA supply row.
+     - Medium
+     - The reference stays near bias100n's currents, with a supply budget
+       of 2.5 µA at the worst corner.
+     - Not built yet (bias1u).
+   * - B5
+     - Twice the pitch still leaves 1.6 to 2.1 fF between neighbouring
+       output tracks.
+     - Low to medium
+     - A vdd shield on both sides of every output track.
+     - Not built yet (layout revision of bias100n).

@@ -100,14 +100,15 @@ signoff is the sign-off of the project. It runs the kit's DRC and LVS decks, ext
 
 ## Notes on CI
 
-.ci/run checks that every tool is on the machine, installs make, git, tcl, tcllib and KLayout with apt and KLayout's Python module and matplotlib with pip where they are missing, builds every layout from source (`make clean`, `make`), runs `make test`, which also builds the device tables, and prints signoff/pending. It stops with a message where ngspice, Magic, netgen, signoff, OpenVAF or xschem is missing, because .ci/run never installs them. Debian has no Magic package, and its ngspice (44.2) and netgen (1.5.133) are older than the builds on this machine, while the kit's Magic files ask for Magic 8.3.613 or newer.
+.ci/run checks that every tool is on the machine and installs make, git, tcl, tcllib and KLayout with apt where they are missing. Where $PYTHON_EXE lacks KLayout's Python module or matplotlib, it installs them with pip, and where pip refuses an externally managed Python it takes Debian's python3-matplotlib for the system's own Python and otherwise a venv that still sees the interpreter's modules. It stops with a message where ngspice, Magic, netgen, signoff, OpenVAF or xschem is missing, because .ci/run never installs them. Debian has no Magic package, and its ngspice (44.2) and netgen (1.5.133) are older than the builds on this machine, while the kit's Magic files ask for Magic 8.3.613 or newer.
 
-A clean clone of commit 5b7f845 in a sibling folder, run as `HOME=$(mktemp -d) CI=true bash .ci/run` on this 8-core machine, took 975 s in all. The sweeps and tables took 370.7 s of it (2340 decks), the device noise check 3.2 s, the block noise check 31.0 s, the block check 90.8 s, signoff's spec runs on the block's schematic 164 s, its DRC of the five tiles 15 s and its two planted faults 270 s.
+It then builds every layout from source (`make clean`, `make`), runs `make test`, which also builds the device tables, and prints signoff/pending. make runs each recipe line through .ci/step_shell, and the summary at the end gives every line's wall and CPU time and the CPU time of the whole run, user plus system of all its children.
 
-The clean-clone CI of commit 73fd7da, with the sweep grid of 3570 decks and the sizing, stopped at signoff's rebuilt check on a netlist header that named the sizing's folder (mended in the next commit). Up to there the sweeps and tables took 798.2 s, the sizing 132.7 s (run twice, once by `make` and once by `make test`, since mended), the tcltest suites 375 cases, the device noise check 3.1 s, the block noise check 36.2 s, the block check 86.7 s and signoff's spec runs 124 s.
+CI must end within 60 minutes, also on a machine of two cores. Two clean clones of commit a347c1d, run as `HOME=$(mktemp -d) CI=true bash .ci/run` on this 8-core machine with nothing else of ours running, ended with SIGNOFF PASS:
 
-The clean-clone CI of commit e066185, which added the start-up bench, its check and the two start-up and resistor faults, ended at the drift check (listed as a miss since) after 3063 s on a machine shared with three layout jobs. The tables took 98.5 s (the sweeps were taken from the run before), the block check 251.6 s, the start-up check 105.8 s, signoff's spec runs 639 s and its four planted faults 946 s.
+| Run | Wall time | CPU time |
+|---|---|---|
+| all eight cores | 730 s (12 minutes) | 50.9 CPU-minutes (user 2925.6 s, system 128.2 s) |
+| held to two cores (`taskset -c 0,1 bash .ci/run`) | 1743 s (29 minutes) | 51.5 CPU-minutes (user 2973.0 s, system 115.7 s) |
 
-The clean-clone CI of commit 3ac5f42, with the group cells, the arrays and their checks, passed in 3435 s on a quiet machine: sweeps 612.4 s, tables 87.9 s, sizing 145.9 s, 511 tcltest cases, block noise check 45.9 s, block check 178.6 s, start-up check 78.5 s, signoff's drc, lvs and pex of 25 cells 41 s, its spec runs 576 s and its five planted faults 1572 s. signoff runs a fault's simulations on one core, one after another, and the 21 start-up runs of the startup_open fault took most of that time, so the start-up bench was shortened to 0.8 ms with a step of at most 0.25 µs, 2.2 times faster at the same settling times within 0.8 µs (doc/bias100n.md).
-
-The clean-clone CI of commit d3be066, with the step bench, the two rule scripts and the hand-over views, passed in 2511 s (42 minutes, against the bound of 60): sweeps 515.7 s, tables 67.7 s, sizing 136.3 s, 700 tcltest cases, block noise check 32.4 s, block check 142.8 s, start-up check 21.0 s, latch-up and wide-metal checks 1.5 s and 0.9 s on 21 cells each, model and symbol checks 0.9 s and 3.0 s, signoff's spec runs 356 s and its seven planted faults 1032 s, side by side on one core each. The opened start-up branch took 978 s of it, the halved compensation capacitor 570 s and the quartered core resistor 507 s.
+doc/ci.md holds every step of both runs, what the budget of 55 CPU-minutes and 40 minutes on two cores cost, and the earlier runs.

@@ -58,7 +58,7 @@ The VGS/R2 loop has 42 to 50 dB of gain at DC. Its second pole is at g3, where t
 
 After layout the loop cannot be broken, because the extracted netlist is flat and splits d3 into pieces. The step bench (benches/step.sp) therefore holds it on whatever netlist signoff gives it. It starts from the operating point of the dc bench, the end of a dc sweep of the supply from 0 V in steps of 10 mV, and runs the step alone. ngspice does not start a transient's op from the last solution of a sweep before it. At tt, 27 °C the op after the sweep took the same 1792 iterations (gmin stepping, then source stepping) as without the sweep, and at ss_wcs_cold, −40 °C it failed and fell back to the transient op, which ended 0.38 V away from the sweep's g3 and 76 % away from its output 1. Bench switches therefore hold the ten labelled nets (g1, n1, x2, s2, d3, g3, d4, pb, pf, su) at their voltages from the end of the sweep through the transient's op and open at 1 µs. Their release source is at 0 V in the dc analysis, so they are open during the sweep. At 150 µs a current source steps 0.2 nA into the labelled net d3, and the run ends at 450 µs with a step of at most 0.5 µs. The bench takes the overshoot of g3 over its settled level, turns it into the damping of a pole pair and that into the phase margin of the loop gain that closes it. It prints no margin when g3 at the start of the transient is more than 1 mV from the end of the sweep, when output 1 is more than 0.1 % from it, or when either pair of 50 µs windows before the step (50 to 100 and 100 to 150 µs) or at the end (350 to 400 and 400 to 450 µs) drifts by more than 5 % of the step. It gives a response without overshoot the margin of damping 1 (76.3°), the least that such a response can have. Our own row phase_margin in signoff/bias100n.toml holds it to 45° at every corner at −40, 27 and 125 °C. Until commit 5e73c88 the bench ramped the supply from 0 V in 10 µs and stepped at 700 µs, with a step of at most 0.25 µs over 1 ms.
 
-On the extracted block of this worktree the margins of the two benches are below, from `signoff sim signoff/bias100n.toml step -j 3` on commit bf21ba0 (before) and 5e73c88 (now), with the machine's load between 7 and 12 on eight cores. Every transient started within 8.2 nV of the sweep's g3 and 0.0045 % of its output 1, and the windows before the step agreed to the printed digits. The transient's op with the nets held warned of a singular matrix in 13 of the 21 runs and then converged by dynamic gmin stepping. No margin moved by more than 0.34° (ss_wcs_cold, 125 °C), and the least is 58.86° at ss_bcs_cold, −40 °C, against 58.94° before.
+On one extraction of the block, built outside CI, the margins of the two benches are below, from `signoff sim signoff/bias100n.toml step -j 3` on commit bf21ba0 (before) and 5e73c88 (now), with the machine's load between 7 and 12 on eight cores. Every transient started within 8.2 nV of the sweep's g3 and 0.0045 % of its output 1, and the windows before the step agreed to the printed digits. The transient's op with the nets held warned of a singular matrix in 13 of the 21 runs and then converged by dynamic gmin stepping. No margin moved by more than 0.34° (ss_wcs_cold, 125 °C), and the least is 58.86° at ss_bcs_cold, −40 °C, against 58.94° before.
 
 | Corner | −40 °C, before and now (°) | 27 °C, before and now (°) | 125 °C, before and now (°) |
 |---|---|---|---|
@@ -105,9 +105,14 @@ signoff runs every row on the netlist that Magic extracts from the layout with R
 | startup_time | at most 500 µs | 325.3 µs | 331.3 µs | ss_wcs_cold, 1.08 V |
 | startup_current | 60 to 160 nA | 74.16 nA | 74.30 nA | ff_wcs_hot, 1.08 V |
 | phase_margin (own row) | at least 45° | 58.4° | 58.9° | ss_bcs_cold, −40 °C |
+| iout_nominal (own row) | 60 to 160 nA | not run | 67.21 to 123.98 nA | ff_wcs_hot, 27 °C, 1.2 V, 0.4 V out |
+| startup_time_cold (own row) | at most 500 µs | not run | 331.3 µs | ss_wcs_cold, 1.08 V |
+| startup_current_cold (own row) | 60 to 160 nA | not run | 88.16 nA | ss_wcs_cold, 1.08 V |
+| phase_margin_cold (own row) | at least 45° | not run | 58.86° | ss_bcs_cold, −40 °C |
 
 - The phase_margin row is ours. Its extracted figures are from `signoff run signoff/bias100n.toml` in main with the step bench added, and the clean-clone CI of commit a67dfbf gave the same least margin (58.937° at ss_bcs_cold, −40 °C, spec runs 390 s on eight cores). The schematic's are from `signoff sim signoff/bias100n.toml step --schematic`. Extraction adds 159 fF of wiring to d3, which slows the dominant pole, and only 77 fF to g3 and 89 fF to d4, so the margin rises by 0.3° to 1.0° (ff_wcs_hot at 125 °C has no overshoot on either and stays at 76.3°).
-- The paced start-up bench and the step bench that starts from the dc sweep (commit 5e73c88, runs in this worktree, not in CI) give 331.28 µs, 74.292 nA and 58.86° at the same worst points after extraction, and 57.96° on the schematic (Start-up bench and Compensation).
+- The paced start-up bench and the step bench that starts from the dc sweep (commit 5e73c88, runs on a build outside CI) give 331.28 µs, 74.292 nA and 58.86° at the same worst points after extraction, and 57.96° on the schematic (Start-up bench and Compensation). The clean-clone CI of commit 1c4d932 gave the same three figures.
+- The last four rows are ours and hold the specification's limits at the points where a planted fault shows: iout_nominal at 27 °C, 1.2 V and 0.4 V out at every corner for the quartered core resistor, startup_time_cold and startup_current_cold at ss_wcs_cold and ss_bcs_cold at 1.08 V for the opened start-up branch, and phase_margin_cold at −40 °C at every corner for the halved compensation capacitor. Each fault's copy runs only its row (doc/ci.md). Their figures are from the clean-clone CI of commit 1c4d932, and the whole rows still run and gate.
 - The mc bench takes its operating point at the end of a supply ramp, as the dc bench does, since op failed (gmin stepping, source stepping and the transient op) for one of the 40 samples on the extraction of a CI run. On the extraction in main the ramp gave the same σ of 0.4653 % in 20 s for the 40 samples.
 - The extracted netlist numbers its devices in another order, so the kit draws other mismatch values for the same seeds, and σ moves from 0.511 % to 0.465 %. The formula gives 0.459 %.
 - The worst line change moved from ss_bcs_cold at 125 °C to ss_wcs_cold at −40 °C, where the DC solution is ambiguous by about 1 % (Simulation notes). It is 2.245 % there, and a run in main of the first floorplan gave 2.244 % at the same point.
@@ -186,7 +191,7 @@ From `signoff sim signoff/bias100n.toml startup --schematic -j 3` on this sizing
 
 - The slowest start is at ss_wcs_cold, 1.08 V, 325 µs against the row's 500 µs. At every corner the slowest supply is the lowest, except at ff_bcs_hot.
 - The forced nets were within 0.31 mV of their forced values at the release at every corner and supply, and the two cases end within 0.06 % of each other.
-- With the start-up branch opened (tests/faults/startup_open.patch), both cases stay below 0.0001 nA at ss_wcs_cold and ss_bcs_cold at every supply, so signoff's startup_open fault fails the startup_current item there. At 27 °C and 125 °C the block starts without the branch, as in finding C2. On a scratch copy with that patch, its layout rebuilt and extracted there, the paced bench ends at 2.2e-5 to 2.5e-5 nA in both cases at ss_wcs_cold and ss_bcs_cold, 1.08 V, and the uniform step of 0.25 µs gave the same, so startup_current fails there with either. The startup_time item passes at those two points with either bench (313.0 and 353.0 µs paced, 328.5 and 337.5 µs before), because a current that stays near zero settles as well. Only the current row catches the fault.
+- With the start-up branch opened (tests/faults/startup_open.patch), both cases stay below 0.0001 nA at ss_wcs_cold and ss_bcs_cold at every supply, so signoff's startup_open fault fails our row startup_current_cold, which holds the startup_current limits at those two corners at 1.08 V. At 27 °C and 125 °C the block starts without the branch, as in finding C2. On a scratch copy with that patch, its layout rebuilt and extracted there, the paced bench ends at 2.2e-5 to 2.5e-5 nA in both cases at ss_wcs_cold and ss_bcs_cold, 1.08 V, and the uniform step of 0.25 µs gave the same, so startup_current fails there with either. The startup_time item passes at those two points with either bench (313.0 and 353.0 µs paced, 328.5 and 337.5 µs before), because a current that stays near zero settles as well. Only the current row catches the fault.
 - `make check-startup` holds the ramp case's final currents against the dc bench at tt, 1.2 V and at ss_wcs_cold, 1.08 V, with the outputs at 0.4 V, within 1 %. `beibias check-startup --workers 4` on this sizing gave ratios of 0.99997 at tt and 0.99996 at ss_wcs_cold (38 s). With the paced bench, `beibias check-startup --workers 1` gave 0.99993 and 0.99995 (27 s). With the push of two fingers the dc bench ended at 88.877 nA at ss_wcs_cold against 88.231 nA of the ramp, a ratio of 0.9927, although the push is off at the operating point and the transient did not move. This is the step dependence of the dc bench's end point at the cold slow corners (Simulation notes).
 
 #### Time step
@@ -197,7 +202,7 @@ With `set ngdebug` the schematic run at ss_bcs_cold, 1.2 V reported that g1 was 
 
 The safe step depends on the netlist. A uniform step of 0.5 µs ran at all 21 extracted points but stopped at 3 schematic points, and 0.35 µs in the start-up windows stopped at one. The bench therefore keeps 0.25 µs where the loops start and lets the step grow elsewhere. ngspice has one maximum step for the whole run, so three sines 120° apart, each on an isolated 1 pF capacitor, set the pace through their truncation error. In a test deck they held the step to 0.24 to 0.26 µs inside the windows with 39 rejected steps in about 1100, where a sine and a cosine gave 385. The second window opens on the release, because a pace that starts between two steps of 4 µs is not seen. The latest stops seen with longer steps were 60.5 µs into the ramp case and 55.8 µs after the release (schematic, ss_wcs_cold, 1.08 V, at 1 µs and 0.5 µs), so the windows end about 40 µs after them. The outputs themselves rise later, at ss_wcs_cold, 1.08 V from about 90 µs and 290 µs, through steps of up to 4 µs. A start-up that moves out of the windows in another sizing or layout would stop the run with "timestep too small" rather than give a wrong figure.
 
-The table holds the worst of the eight outputs at each point, from `signoff sim signoff/bias100n.toml startup -j 3` on commit bf21ba0 (before) and 5e73c88 (now) in this worktree, on its own extraction, with the machine's load between 7 and 12 on eight cores. The two changes are the largest over both cases and all eight outputs, signed.
+The table holds the worst of the eight outputs at each point, from `signoff sim signoff/bias100n.toml startup -j 3` on commit bf21ba0 (before) and 5e73c88 (now) on one build outside CI and its extraction, with the machine's load between 7 and 12 on eight cores. The two changes are the largest over both cases and all eight outputs, signed.
 
 | Corner | Supply (V) | Ramp case settling, before and now (µs) | Forced case settling, before and now (µs) | Least final current, before and now (nA) | Largest settling change (µs) | Largest current change (%) |
 |---|---|---|---|---|---|---|
@@ -393,7 +398,7 @@ Note that the ends of the temperature range do not bound the output at ff with w
 ## Simulation notes
 
 - op does not converge at the cold slow corners: Newton, gmin stepping and source stepping fail, and ngspice's transient op of 10 µs ends before the block has started. The dc and line benches and our own op runs therefore take the operating point at the end of a dc sweep of the supply from 0 V. While the sweep is below vout, each output is held at the supply by a behavioural source in the bench, so that no output drain is forward biased into its well. No bench sets a .nodeset or an .ic. The step bench holds its labelled nets at the end of the sweep through bench switches during its transient's op, because ngspice starts that op afresh (Compensation). The sweep's first point, at 0 V, is itself found only by ngspice's transient fallback at the cold slow corners (the same happens with the supply source set to 0 V), and signoff notes this for the dc and line benches; every later point is a Newton solution from the one before.
-- The loop-gain runs need an op for the ac analysis, and the ringing run one for its transient. They take a .nodeset from a supply ramp of their own corner and temperature, and fail when the op's output current differs from the ramp's by more than 2 %. These runs are our check of the loop, not signoff benches. With the sizing before `beibias size`, the ringing started from the op found from scratch gave 4.9 % overshoot (64.7°) in the CI of 82aab7c, and from the nodeset 5.6 % (63.9°). We have not found which start is nearer to the settled loop.
+- The loop-gain runs need an op for the ac analysis, and the ringing run one for its transient. They take a .nodeset from the nets run's supply ramp at their own corner and temperature, and fail when the op's output current differs from that ramp's by more than 2 %. Until commit a347c1d each ran a ramp of its own for this, and dropping it moved no figure of the block check's report. The ringing run's step is held to 0.1 µs. These runs are our check of the loop, not signoff benches. With the sizing before `beibias size`, the ringing started from the op found from scratch gave 4.9 % overshoot (64.7°) in the CI of 82aab7c, and from the nodeset 5.6 % (63.9°). We have not found which start is nearer to the settled loop.
 - In short runs outside CI at ss_wcs_cold, −40 °C, the end of the ramp depended on its step by about 1 %: 91.08 nA with steps of 10 mV and 90.20 nA with 20 mV. The core's nets agree to 0.1 mV; the difference is in pf, which is fed only through the segments of R_f (77 in that sizing) and carries the outputs' gate leakage (pf sits 1.8 to 2.4 mV above pb). We have not found its cause. The benches use 10 mV steps for dc and 20 mV for line.
 - At ss_wcs_cold, 1.08 V and 0.4 V out, the dc bench ended at 88.23 nA with the default tolerances, but in the zero-current state (below 0.001 nA) with reltol of 1e-4 or 1e-5 (short runs outside CI). The block therefore has a zero-current solution in DC at that corner, because the start-up branch acts through the charge that startup_hold keeps on su while the supply ramps, so a DC sweep is no proof of start-up. The start-up bench is.
 - Every run prints many warnings of the kit's R3 resistor model that a voltage exceeds vmax.

@@ -154,7 +154,7 @@ The extracted netlist is about five times the schematic's size, and ngspice's de
 
 An extracted dc run took 24 s on Sparse and 8 s on KLU. The dc, line, mc, tempco and start-up benches therefore set `.option klu`. KLU has no absolute pivot tolerance, and in the first clean-clone CI with the layout (commit 654983e) the dc bench's op at 0 V failed with a singular matrix at a node between rppd segments in all six runs at ss_bcs_cold, −40 °C, an error that the same decks on the extraction in main had not shown. The dc, line, mc and tempco benches now add a shunt of 1e15 Ω from every node to ground (`rshunt`, about 1 fA a node), with which the six decks of that extraction ran (117.69 nA at 1.08 V and 0.2 V out, against 117.69 nA on Sparse without the shunt). The start-up bench has no shunt, so that only the block's own start-up lifts it from the forced state. The noise bench cannot, because ngspice refuses .noise with KLU. On Sparse its op spent minutes in a failing Newton iteration and gmin stepping before source stepping found the point, so the noise bench goes straight to source stepping (`.option noopiter gminsteps=0`), and its run of eight outputs on the extracted block took 70 s against 15 minutes before.
 
-The CI budget follows from these times. In the clean-clone CI of commit a67dfbf (2515 s, 42 minutes, against the bound of 60) the sweeps and tables took 549 s, the sizing 130 s, the block check 144 s, signoff's spec runs on the extracted block 390 s and its faults 1058 s. The faults are the largest part, because signoff runs each fault's simulations on one core, the six faults side by side. The opened start-up branch reruns the 21 start-up runs on its own extracted copy (1016 s), the halved compensation capacitor the 21 step runs (608 s) and the quartered core resistor the 210 dc runs of the iout row (556 s). Every further start-up run on one core added about a minute to CI. The start-up bench keeps its 0.8 ms and 21 points, with its step held to 0.25 µs only through the two start-ups, at 0.39 to 0.44 of its earlier CPU, and the step bench runs the step alone from the dc sweep's operating point at 0.33 to 0.62 of its earlier CPU (doc/bias100n.md, Start-up bench and Compensation).
+These times set the CI budget, which doc/ci.md keeps with every step's wall and CPU time.
 
 ## Checks of our own
 

@@ -131,7 +131,7 @@ Every case whose W·L and W/L differ by a factor of more than 2 leaves the facto
 
 `make check-noise` also runs `beibias block-noise`, which holds the prediction against ngspice's own breakdown of the block's output noise. The block's netlist runs at tt, 27 °C and 1.2 V with output 1 at 0.4 V, its current sensed by a CCVS on the 0 V source that holds it. After op, `noise v(sense) vdd dec 20 1 10k 1` writes the contribution of every noise source of every device to the output at every point (a points-per-summary argument of 1). A group is a transistor or resistor of the sizing, a series stack counting as one device and its parallel branches adding in power. Of the eight outputs only output 1 is a group, and the other seven and the capacitors are left out (1.03 % of the output power).
 
-For each group a second run injects a unit ac current across the whole group, from its top drain to its bottom source, and reads the current at output 1. The group's contributions divided by that squared gain are its drain-current density as ngspice has it. For a transistor only the channel sources count (flicker, idid and ididedge of the PSP model), because the tables hold the drain current noise of the channel. A resistor takes all of its sources.
+For each group a second run injects a unit ac current across the whole group, from its top drain to its bottom source, and reads the current at output 1. Its op goes straight to source stepping (`.option noopiter gminsteps=0`), because gmin stepping fails first at tt. This took the block noise check from 136 s to 32 s of CPU with the same report (doc/ci.md). The group's contributions divided by that squared gain are its drain-current density as ngspice has it. For a transistor only the channel sources count (flicker, idid and ididedge of the PSP model), because the tables hold the drain current noise of the channel. A resistor takes all of its sources.
 
 The prediction of a transistor group is the table prediction at the group's ID and VDS from the noise run's op, a stack as its finger count in the unit tables. A resistor is predicted by the calculator's thermal noise 4kT/R at 27 °C, with R from the segment values at tt (65.08 kΩ for rhigh and 50.92 kΩ for rppd, from benches/probes/leaf_units.sp). The judgement per group is that of the device cases, three ratios within a factor of 1.3. The chain prediction is the sum of the predicted densities through the simulated squared gains, integrated from 1 Hz to 10 kHz, against ngspice's onoise_total. It must lie within a factor of 1.3 as well.
 

@@ -20,7 +20,7 @@ This makes 60 runs of 1680 general and 1890 unit blocks. The drains of 0.1 and 1
 
 Five dc sweeps step the gate from 1.2 V down to −0.3 V in 10 mV: one as it is, two with the gate offset at +1 mV and −1 mV, and two with the scale source at 1.0025 and 0.9975. ID is the meter's current of the first sweep, gm the central difference of the gate pair and gds that of the drain pair. The options are reltol 10⁻⁶, vntol 1 nV, `noopiter` and a gmin factor of 1000. Each meter also drives a CCVS of 10¹² V/A into an open node. ngspice converges that node to reltol, and with it the drain current, which at the default abstol of 1 pA would be left several percent off at picoamperes.
 
-Against the tables of commit bf21ba0, which ran op and two tf analyses at every point, the 438,495 rows that both hold agree within 2.2·10⁻⁵ in ID/W. gm/ID and gm/gds agree within 0.1 % in all but two rows, both at the top of a 32-finger NMOS stack, where gm passes through zero at the current's peak and gm/ID is below 0.002 V⁻¹: 0.23 % at 1.01 V (ff, 27 °C, 0.1 V) and 0.65 % at 1.12 V (fs, 125 °C, 0.2 V). At the 214 entries of tests/cases/tables/entries_bf21ba0.txt the worst difference is 0.030 % in gm/ID and gm/gds and none in the six printed digits of ID/W. These figures are from the tables built in the worktree at commit 9ff0e3f against those of the clean-clone CI of commit bf21ba0.
+Against the tables of commit bf21ba0, which ran op and two tf analyses at every point, the 438,495 rows that both hold agree within 2.2·10⁻⁵ in ID/W. gm/ID and gm/gds agree within 0.1 % in all but two rows, both at the top of a 32-finger NMOS stack, where gm passes through zero at the current's peak and gm/ID is below 0.002 V⁻¹: 0.23 % at 1.01 V (ff, 27 °C, 0.1 V) and 0.65 % at 1.12 V (fs, 125 °C, 0.2 V). At the 214 entries of tests/cases/tables/entries_bf21ba0.txt the worst difference is 0.030 % in gm/ID and gm/gds and none in the six printed digits of ID/W. These figures are from the tables of a build of commit 9ff0e3f outside CI against those of the clean-clone CI of commit bf21ba0.
 
 The central differences leave about 2.5·10⁻⁴ in weak inversion at −40 °C, where the third derivative of the current is largest. The drain step is a compromise in long stacks. A smaller one follows the curvature of ID(VDS) at a few thermal voltages a finger better, but the model's current scatters by about 10⁻⁹ of its value from one bias to the next (differences of single stacks at several steps, short runs outside CI), and at gm/gds above 10³ a small pair differs by little more than that. A step of 0.5 % of VDS put 1,007 rows beyond 0.1 % in gm/gds, among them an entry of the test list (PMOS stack of four, tt, −40 °C, 0.2 V), and 0.25 % puts two. The sweeps run downwards because a sweep upwards lost convergence near the top in long PMOS stacks at −40 °C, and the point that gmin and source stepping recovered sat 10⁻⁵ off in current for the rest of that sweep.
 
@@ -105,7 +105,7 @@ We timed `tclsh beibias/beibias tables --workers 4` under `/usr/bin/time` in two
 | 3 | bf21ba0 | 782.8 s | 72.5 s | 855.4 s | 3331 s | |
 | 3 | 8f8fc2c | 175.4 s | 64.1 s | 239.6 s | 889 s | 26.7 % |
 
-Commit 8f8fc2c holds the sweeps as described above, and its tables are equal file by file to those of the build in the worktree at commit 9ff0e3f behind the figures of this note. The noise fits of the table part are the same code in both and now take a quarter of the time. A unit NMOS table (749 devices) takes about 25 s of one core: 1.3 s to read the netlist, 9 s for the five sweeps and 14 s for the 53 noise runs. ngspice names every noise generator of every device in each noise run, and printing the contributions by name took a third of a run, which the raw file avoids. With the old decks the sweeps took 0.82 to 0.87 s a deck, and the clean-clone CI of commit bf21ba0 took 501 s for them on 8 workers.
+Commit 8f8fc2c holds the sweeps as described above, and its tables are equal file by file to those of a build of commit 9ff0e3f outside CI behind the figures of this note. The noise fits of the table part are the same code in both and now take a quarter of the time. A unit NMOS table (749 devices) takes about 25 s of one core: 1.3 s to read the netlist, 9 s for the five sweeps and 14 s for the 53 noise runs. ngspice names every noise generator of every device in each noise run, and printing the contributions by name took a third of a run, which the raw file avoids. With the old decks the sweeps took 0.82 to 0.87 s a deck, and the clean-clone CI of commit bf21ba0 took 501 s for them on 8 workers.
 
 ## Known weaknesses
 
