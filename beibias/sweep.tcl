@@ -145,10 +145,15 @@ proc beibias::sweep::name {point} {
 # CCVS turns it into the voltage that .noise needs. The drain is signed.
 proc beibias::sweep::circuit {device drain w l stack} {
     set lines [list "vg g 0 dc 0 ac 1" "vd supply 0 $drain" "vmeter supply d 0" "hsense sense 0 vmeter 1"]
-    set top d
-    for {set index 1} {$index <= $stack} {incr index} {
-        set bottom [expr {$index == $stack ? 0 : "n$index"}]
-        lappend lines "xm$index $top g $bottom 0 $device w=${w}u l=${l}u ng=1"
+    return [concat $lines [stack_lines xm n d $device $w $l $stack]]
+}
+
+# Fingers in series from 'top' down to ground, bulk at 0 V, gates on g.
+proc beibias::sweep::stack_lines {instance node top device w l stack} {
+    set lines {}
+    for {set finger 1} {$finger <= $stack} {incr finger} {
+        set bottom [expr {$finger == $stack ? 0 : "$node$finger"}]
+        lappend lines "$instance$finger $top g $bottom 0 $device w=${w}u l=${l}u ng=1"
         set top $bottom
     }
     return $lines
@@ -185,13 +190,7 @@ proc beibias::sweep::block_lines {index point} {
     set lines [list "e$index supply$index 0 scale 0 $drain" "vmeter$index supply$index d$index 0" \
         "hsense$index sense$index 0 vmeter$index $sense_gain" \
         "hnoise$index noise$index $previous vmeter$index 1"]
-    set top d$index
-    for {set finger 1} {$finger <= $stack} {incr finger} {
-        set bottom [expr {$finger == $stack ? 0 : "n${index}_$finger"}]
-        lappend lines "x${index}f$finger $top g $bottom 0 $device w=${w}u l=${l}u ng=1"
-        set top $bottom
-    }
-    return $lines
+    return [concat $lines [stack_lines x${index}f n${index}_ d$index $device $w $l $stack]]
 }
 
 proc beibias::sweep::deck {points} {
