@@ -398,7 +398,7 @@ Note that the ends of the temperature range do not bound the output at ff with w
 ## Simulation notes
 
 - op does not converge at the cold slow corners: Newton, gmin stepping and source stepping fail, and ngspice's transient op of 10 µs ends before the block has started. The dc and line benches and our own op runs therefore take the operating point at the end of a dc sweep of the supply from 0 V. While the sweep is below vout, each output is held at the supply by a behavioural source in the bench, so that no output drain is forward biased into its well. No bench sets a .nodeset or an .ic. The step bench holds its labelled nets at the end of the sweep through bench switches during its transient's op, because ngspice starts that op afresh (Compensation). The sweep's first point, at 0 V, is itself found only by ngspice's transient fallback at the cold slow corners (the same happens with the supply source set to 0 V), and signoff notes this for the dc and line benches; every later point is a Newton solution from the one before.
-- The loop-gain runs need an op for the ac analysis, and the ringing run one for its transient. They take a .nodeset from the nets run's supply ramp at their own corner and temperature, and fail when the op's output current differs from that ramp's by more than 2 %. Until commit a347c1d each ran a ramp of its own for this, and dropping it moved no figure of the block check's report. The ringing run's step is held to 0.1 µs. These runs are our check of the loop, not signoff benches. With the sizing before `beibias size`, the ringing started from the op found from scratch gave 4.9 % overshoot (64.7°) in the CI of 82aab7c, and from the nodeset 5.6 % (63.9°). We have not found which start is nearer to the settled loop.
+- The loop-gain runs need an op for the ac analysis, and the ringing run one for its transient. They take a .nodeset from the nets run's supply ramp at their own corner and temperature, and fail when the op's output current differs from that ramp's by more than 2 %. Before commit a347c1d each ran a ramp of its own for this, and dropping it moved no figure of the block check's report. The ringing run's step is held to 0.1 µs. These runs are our check of the loop, not signoff benches. With the sizing before `beibias size`, the ringing started from the op found from scratch gave 4.9 % overshoot (64.7°) in the CI of 82aab7c, and from the nodeset 5.6 % (63.9°). We have not found which start is nearer to the settled loop.
 - In short runs outside CI at ss_wcs_cold, −40 °C, the end of the ramp depended on its step by about 1 %: 91.08 nA with steps of 10 mV and 90.20 nA with 20 mV. The core's nets agree to 0.1 mV; the difference is in pf, which is fed only through the segments of R_f (77 in that sizing) and carries the outputs' gate leakage (pf sits 1.8 to 2.4 mV above pb). We have not found its cause. The benches use 10 mV steps for dc and 20 mV for line.
 - At ss_wcs_cold, 1.08 V and 0.4 V out, the dc bench ended at 88.23 nA with the default tolerances, but in the zero-current state (below 0.001 nA) with reltol of 1e-4 or 1e-5 (short runs outside CI). The block therefore has a zero-current solution in DC at that corner, because the start-up branch acts through the charge that startup_hold keeps on su while the supply ramps, so a DC sweep is no proof of start-up. The start-up bench is.
 - Every run prints many warnings of the kit's R3 resistor model that a voltage exceeds vmax.
