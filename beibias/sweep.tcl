@@ -80,27 +80,19 @@ proc beibias::sweep::noise_voltages {} {
     if {[llength $noise_gates] > 0} {
         return $noise_gates
     }
-    set voltages {}
-    set index 0
-    while {1} {
-        set gate [expr {$gate_low + $index * $noise_fine_step}]
-        if {$gate > $noise_fine_high + 1e-9} {
-            break
-        }
-        lappend voltages [format %.2f $gate]
-        incr index
-    }
-    set index 1
-    while {1} {
-        set gate [expr {$noise_fine_high + $index * $noise_coarse_step}]
-        if {$gate > $gate_high + 1e-9} {
-            break
-        }
-        lappend voltages [format %.2f $gate]
-        incr index
-    }
+    set voltages [concat [grid $gate_low 0 $noise_fine_high $noise_fine_step] \
+        [grid $noise_fine_high 1 $gate_high $noise_coarse_step]]
     lappend voltages [format %.2f [expr {$gate_low + $gate_step}]]
     return [lsort -real -unique $voltages]
+}
+
+# Voltages from 'start' plus 'first' steps up to 'stop', to 10 mV.
+proc beibias::sweep::grid {start first stop step} {
+    set voltages {}
+    for {set index $first} {$start + $index * $step <= $stop + 1e-9} {incr index} {
+        lappend voltages [format %.2f [expr {$start + $index * $step}]]
+    }
+    return $voltages
 }
 
 # Every sweep point of the table set, as job settings.
