@@ -386,7 +386,10 @@ proc beibias::datasheet::text {source results table ports pictures} {
         A beta-multiplier core makes a PTAT current in rhigh, a VGS/R2 loop makes a CTAT current in\
         rppd, and NMOS sinks sum both into a PMOS diode. An RC filter carries the diode's gate to the\
         eight PMOS output sources, which removes the white noise of the bias line above about 10 kHz.\
-        A start-up branch pulls both loops on while the bias line carries no current." ""
+        A start-up branch pulls both loops on during the supply ramp. Two zero-current states\
+        entered with the supply already up are left later than the startup_time row's 500 \u00b5s: one\
+        with the start-up node su high at \u221240 \u00b0C, and one with su low at ff, \u221240 \u00b0C and\
+        1.32 V, where the branch can turn off before the loops hold themselves." ""
 
     # RUN
     set version [expr {[dict exists $report version] ? "signoff [dict get $report version]" : ""}]

@@ -24,7 +24,7 @@ bias100n gives eight 100 nA currents from PMOS sources. A beta-multiplier core m
 | CTAT mirror | ctat_pmos_diode 1 × 2, ctat_pmos_copy 1 × 2 | d4, d3 | biases the stack with the loop's own current |
 | cross copies | ctat_core_copy 4 × 1 (core into d3), core_ctat_copy 8 × 1 (CTAT into n1) | d3, n1 | each loop starts the other |
 | compensation | 40 cmim units, 6.06 pF from d3 to vss | d3 | dominant pole of the VGS/R2 loop |
-| start-up | startup_sense 8 × 1, startup_sink 1 × 8, startup_hold 1 unit, startup_pull 1 × 1, startup_push 2 × 1 | su | pulls g1 down and charges d3 while the bias line is off |
+| start-up | startup_sense 8 × 1, startup_sink 1 × 8, startup_hold 1 unit, startup_pull 1 × 1, startup_push 3 × 1 | su | pulls g1 down and charges d3 during the supply ramp |
 | summing sinks | sink_ptat 4 × 1 (gate n1), sink_ctat 27 × 1 (gate g3) | pb | PTAT and CTAT parts of the output |
 | bias line | line_diode 9 × 1 | pb | sets the outputs' gate; carries 0.46 of an output current |
 | filter | 76 rhigh segments (4.95 MΩ), 20 cmim units (3.03 pF) to vdd | pf | removes the white noise of the line above about 10 kHz |
@@ -40,7 +40,9 @@ bias100n gives eight 100 nA currents from PMOS sources. A beta-multiplier core m
 
 ### Start-up
 
-The start-up branch senses the bias line. startup_sense copies the line diode's current into su, against startup_sink, eight NMOS fingers whose gates sit at vss. While the line carries no current, the sink's leakage holds su low, so startup_pull pulls g1 down into n1 and startup_push charges d3. Both loops then start, the line current overcomes the sink's leakage, su rises to vdd and both switches turn off. The sink's source is on x2 rather than vss. At the operating point x2 is 0.14 to 0.5 V above its gate, which cuts the sink's leakage into the core to tens of pA at 125 °C, while in the zero-current state x2 is at 0 V. The cmim unit on su holds it low while the supply ramps, because the gates of the pull and push devices couple it to vdd.
+The start-up branch senses the bias line and acts from the supply ramp. startup_sense copies the line diode's current into su, against startup_sink, eight NMOS fingers whose gates sit at vss. The cmim unit on su (startup_hold) holds su low while the supply ramps, because the gates of the pull and push devices couple it to vdd, so startup_pull pulls g1 down into n1 and startup_push charges d3. Both loops then start, the line current overcomes the sink's leakage, su rises to vdd and both switches turn off. The sink's source is on x2 rather than vss. At the operating point x2 is 0.14 to 0.5 V above its gate, which cuts the sink's leakage into the core to tens of pA at 125 °C, while in the zero-current state x2 is at 0 V.
+
+The branch is armed by the low charge that startup_hold keeps on su from the ramp, not by the sense. Once su is high, only the sink's leakage discharges it, so at −40 °C a zero-current state entered with the supply already up is left far later than the start-up row's 500 µs. At ff, −40 °C and 1.32 V a zero-current state with su low is left late as well: the line current that the branch starts can lift su and turn the branch off before the loops hold themselves. The start-up row is met for the supply ramp, which is what the start-up bench runs; no bench of ours enters either of these states.
 
 We tried three other senses first, each in a short run of the schematic:
 
@@ -175,7 +177,7 @@ The drift check of `make test` (`beibias drift`) therefore has no swept figure t
 
 ### Start-up bench
 
-The startup bench (benches/startup.sp) holds two copies of the block on one supply, which ramps from 0 V to vdd in 10 µs, with every output held as in the dc bench. The first copy is the ramp case. In the second, switches of the bench hold g1 and d4 at vdd and n1, d3 and g3 at 0 V until 200 µs, and then open. The bench reads the five nets just before the release, and where one is more than 10 mV from its forced value it prints that case's final currents as 0. The transient runs to 0.8 ms. Its step is held to 0.25 µs through the ramp and the start-up of the ramp case (0 to 100 µs) and through the forced case's start-up (200 to 300 µs), and may grow to 4 µs elsewhere (Time step, below). settle_us is the time after which an output stays within 5 % of its current at 0.8 ms, counted from the start of the ramp or from the release, with the band crossing interpolated between the two points around it. At ss_wcs_cold, 1.08 V a run to 3 ms moved no output by more than 0.001 % after 1 ms, and the forced case ends 0.05 % below its value at 1 ms. A step of at most 0.1 µs and a run to 1 ms, used first, gave settling times within 0.8 µs of a uniform step of at most 0.25 µs at every corner and took 2.2 times as long, which signoff's planted start-up fault, whose 21 runs go one after another, could not afford in CI. The uniform step of 0.25 µs served until commit 5e73c88.
+The startup bench (benches/startup.sp) holds two copies of the block on one supply, which ramps from 0 V to vdd in 10 µs, with every output held as in the dc bench. The first copy is the ramp case. In the second, switches of the bench hold g1 and d4 at vdd and n1, d3 and g3 at 0 V until 200 µs, and then open. su is not held, so it keeps the charge that the ramp left on it. The bench reads the five nets just before the release, and where one is more than 10 mV from its forced value it prints that case's final currents as 0. The transient runs to 0.8 ms. Its step is held to 0.25 µs through the ramp and the start-up of the ramp case (0 to 100 µs) and through the forced case's start-up (200 to 300 µs), and may grow to 4 µs elsewhere (Time step, below). settle_us is the time after which an output stays within 5 % of its current at 0.8 ms, counted from the start of the ramp or from the release, with the band crossing interpolated between the two points around it. At ss_wcs_cold, 1.08 V a run to 3 ms moved no output by more than 0.001 % after 1 ms, and the forced case ends 0.05 % below its value at 1 ms. A step of at most 0.1 µs and a run to 1 ms, used first, gave settling times within 0.8 µs of a uniform step of at most 0.25 µs at every corner and took 2.2 times as long, which signoff's planted start-up fault, whose 21 runs go one after another, could not afford in CI. The uniform step of 0.25 µs served until commit 5e73c88.
 
 From `signoff sim signoff/bias100n.toml startup --schematic -j 3` on this sizing with the paced bench of commit 5e73c88 (2 min 2 s of CPU for the 21 runs), the worst of the three supplies and eight outputs at each corner. The uniform step of 0.25 µs (`-j 6`, 2 min 7 s) gave the same least currents and settling times within 0.2 µs of these.
 
@@ -400,6 +402,6 @@ Note that the ends of the temperature range do not bound the output at ff with w
 - op does not converge at the cold slow corners: Newton, gmin stepping and source stepping fail, and ngspice's transient op of 10 µs ends before the block has started. The dc and line benches and our own op runs therefore take the operating point at the end of a dc sweep of the supply from 0 V. While the sweep is below vout, each output is held at the supply by a behavioural source in the bench, so that no output drain is forward biased into its well. No bench sets a .nodeset or an .ic. The step bench holds its labelled nets at the end of the sweep through bench switches during its transient's op, because ngspice starts that op afresh (Compensation). The sweep's first point, at 0 V, is itself found only by ngspice's transient fallback at the cold slow corners (the same happens with the supply source set to 0 V), and signoff notes this for the dc and line benches; every later point is a Newton solution from the one before.
 - The loop-gain runs need an op for the ac analysis, and the ringing run one for its transient. They take a .nodeset from the nets run's supply ramp at their own corner and temperature, and fail when the op's output current differs from that ramp's by more than 2 %. Before commit a347c1d each ran a ramp of its own for this, and dropping it moved no figure of the block check's report. The ringing run's step is held to 0.1 µs. These runs are our check of the loop, not signoff benches. With the sizing before `beibias size`, the ringing started from the op found from scratch gave 4.9 % overshoot (64.7°) in the CI of 82aab7c, and from the nodeset 5.6 % (63.9°). We have not found which start is nearer to the settled loop.
 - In short runs outside CI at ss_wcs_cold, −40 °C, the end of the ramp depended on its step by about 1 %: 91.08 nA with steps of 10 mV and 90.20 nA with 20 mV. The core's nets agree to 0.1 mV; the difference is in pf, which is fed only through the segments of R_f (77 in that sizing) and carries the outputs' gate leakage (pf sits 1.8 to 2.4 mV above pb). We have not found its cause. The benches use 10 mV steps for dc and 20 mV for line.
-- At ss_wcs_cold, 1.08 V and 0.4 V out, the dc bench ended at 88.23 nA with the default tolerances, but in the zero-current state (below 0.001 nA) with reltol of 1e-4 or 1e-5 (short runs outside CI). The block therefore has a zero-current solution in DC at that corner, because the start-up branch acts through the charge that startup_hold keeps on su while the supply ramps, so a DC sweep is no proof of start-up. The start-up bench is.
+- At ss_wcs_cold, 1.08 V and 0.4 V out, the dc bench ended at 88.23 nA with the default tolerances, but in the zero-current state (below 0.001 nA) with reltol of 1e-4 or 1e-5 (short runs outside CI). The block therefore has a zero-current solution in DC at that corner, because the start-up branch acts from the supply ramp (Start-up), so a DC sweep is no proof of start-up. The start-up bench is.
 - Every run prints many warnings of the kit's R3 resistor model that a voltage exceeds vmax.
 - A Newton iterate that leaves the range of the OSDI models (PSP103 and R3) ends a transient, because ngspice starts every shorter retry from that iterate (Start-up bench, Time step). The start-up of both loops is where a long step runs into this.
