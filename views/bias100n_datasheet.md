@@ -2,9 +2,9 @@
 
 # bias100n
 
-bias100n is a nanopower current reference on IHP SG13G2 with eight 100 nA outputs. A beta-multiplier core makes a PTAT current in rhigh, a VGS/R2 loop makes a CTAT current in rppd, and NMOS sinks sum both into a PMOS diode. An RC filter carries the diode's gate to the eight PMOS output sources, which removes the white noise of the bias line above about 10 kHz. A start-up branch pulls both loops on while the bias line carries no current.
+bias100n is a nanopower current reference on IHP SG13G2 with eight 100 nA outputs. A beta-multiplier core makes a PTAT current in rhigh, a VGS/R2 loop makes a CTAT current in rppd, and NMOS sinks sum both into a PMOS diode. An RC filter carries the diode's gate to the eight PMOS output sources, which removes the white noise of the bias line above about 10 kHz. A start-up branch pulls both loops on during the supply ramp. Two zero-current states entered with the supply already up are left later than the startup_time row's 500 µs: one with the start-up node su high at −40 °C, and one with su low at ff, −40 °C and 1.32 V, where the branch can turn off before the loops hold themselves.
 
-The figures are those of build/signoff/bias100n/report.json, written by signoff 1.6c with the verdict PASS. The report records no commit, so the commit of the run is not given here. Its inputs include cells/bias100n.spice cafba5d4fa86 and build/gds/bias100n.gds dfe8fdcaea33 (first 12 digits of SHA-256). The run was the clean-clone CI of commit e98cf5e (`HOME=$(mktemp -d) CI=true bash .ci/run`, exit 0 in 2742 s), whose signoff run ended SIGNOFF PASS.
+The figures are those of build/signoff/bias100n/report.json, written by signoff 1.6c with the verdict PASS. The report records no commit, so the commit of the run is not given here. Its inputs include cells/bias100n.spice cafba5d4fa86 and build/gds/bias100n.gds 415df31017bf (first 12 digits of SHA-256). The run was the clean-clone CI of commit 64f445d (`HOME=$(mktemp -d) CI=true bash .ci/run`, exit 0 in 990 s), whose signoff run ended SIGNOFF PASS.
 
 ## Ports
 
@@ -21,17 +21,23 @@ signoff holds every binding row at every corner of the table below on the extrac
 | Row | Quantity | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
 | `supply` | supply current of the block with the eight output currents subtracted | at most 500 nA | 357.439 nA | ss_bcs_cold, 27 °C, 1.2 V (7 values from 207.16 to 357.44) | met |
-| `iout` | each of the eight output currents, with the output held anywhere in the compliance range | at least 60 nA, at most 160 nA | 66.659 nA | ff_wcs_hot, 27 °C, 1.08 V, 0.6 V out (538 values from 66.659 to 139.76) | met |
-| `line` | change of each output current from 1.08 V to 1.32 V, relative to its value at 1.2 V, with the output held at either end of its compliance range | at most 5 % | 2.24489 % | ss_wcs_cold, -40 °C, 0.6 V out (50 values from 1.2587 to 2.2449) | met |
-| `noise` | rms noise of each output current from 1 Hz to 10 kHz, relative to its DC value | at most 0.2 % | 0.0559356 % | tt (3 values from 0.055298 to 0.055936) | met |
+| `iout` | each of the eight output currents, with the output held anywhere in the compliance range | at least 60 nA, at most 160 nA | 66.6591 nA | ff_wcs_hot, 27 °C, 1.08 V, 0.6 V out (528 values from 66.659 to 139.76) | met |
+| `line` | change of each output current from 1.08 V to 1.32 V, relative to its value at 1.2 V, with the output held at either end of its compliance range | at most 5 % | 2.24489 % | ss_wcs_cold, -40 °C, 0.6 V out (48 values from 1.2586 to 2.2449) | met |
+| `noise` | rms noise of each output current from 1 Hz to 10 kHz, relative to its DC value | at most 0.2 % | 0.0559355 % | tt (3 values from 0.055298 to 0.055935) | met |
 | `mismatch` | difference of outputs 1 and 8 relative to their mean, sigma over 40 fixed-seed samples | at most 1 % | 0.4653407 % | tt, sigma of 40 samples | met |
-| `startup_time` | time for each output to stay within 5 % of its final value after a 0 V to vdd ramp in 10 us | at most 500 µs | 331.307 µs | ss_wcs_cold, 1.08 V (140 values from 113.51 to 331.31) | met |
-| `startup_current` | each output current at the end of the start-up run, from the ramp and from the forced zero-current state | at least 60 nA, at most 160 nA | 74.2978 nA | ff_wcs_hot, 1.08 V (138 values from 74.298 to 119.72) | met |
-| `phase_margin` | phase margin of the CTAT loop from the overshoot of a 0.2 nA step into d3 (our own row) | at least 45° | 58.9368° | ss_bcs_cold, -40 °C (21 values from 58.937 to 76.345) | met |
+| `startup_time` | time for each output to stay within 5 % of its final value after a 0 V to vdd ramp in 10 us | at most 500 µs | 331.282 µs | ss_wcs_cold, 1.08 V (136 values from 113.52 to 331.28) | met |
+| `startup_current` | each output current at the end of the start-up run, from the ramp and from the forced zero-current state | at least 60 nA, at most 160 nA | 74.292 nA | ff_wcs_hot, 1.08 V (133 values from 74.292 to 119.72) | met |
+| `phase_margin` | phase margin of the CTAT loop from the overshoot of a 0.2 nA step into d3 (our own row) | at least 45° | 58.8585° | ss_bcs_cold, -40 °C (21 values from 58.858 to 76.345) | met |
+| `iout_nominal` | each output current at 27 C, 1.2 V, with the output at 0.4 V (our own row) | at least 60 nA, at most 160 nA | 67.2056 nA | ff_wcs_hot, 27 °C, 1.2 V, 0.4 V out (19 values from 67.206 to 123.98) | met |
+| `startup_time_cold` | start-up time of every output at the cold slow corners at 1.08 V (our own row) | at most 500 µs | 331.282 µs | ss_wcs_cold, 1.08 V (18 values from 226.42 to 331.28) | met |
+| `startup_current_cold` | each output current at the end of the start-up run, ramp and forced cases, at the cold slow corners at 1.08 V (our own row) | at least 60 nA, at most 160 nA | 88.1615 nA | ss_wcs_cold, 1.08 V (12 values from 88.162 to 117.59) | met |
+| `phase_margin_cold` | phase margin of the CTAT loop at -40 C (our own row) | at least 45° | 58.8585° | ss_bcs_cold, -40 °C (7 values from 58.858 to 67.559) | met |
 
 signoff notes on these rows:
 
 - noise is measured only at tt: the noise row holds at the typical corner
+- startup_time_cold is measured only at ss_wcs_cold, ss_bcs_cold: the opened start-up branch shows at the cold slow corners at the low supply
+- startup_current_cold is measured only at ss_wcs_cold, ss_bcs_cold: the opened start-up branch shows at the cold slow corners at the low supply
 
 ## Stretch rows
 
@@ -48,11 +54,11 @@ The output currents are the least and greatest of the eight outputs over every t
 
 | Corner | Process | Resistor | Capacitor | Supply (V) | Temperature (°C) | Least output (nA) | Greatest output (nA) | Supply current (nA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | tt | typ | typ | 1.2 | 27 | 89.8778 | 100.932 | 269.815 |
+| tt | tt | typ | typ | 1.2 | 27 | 89.8779 | 100.932 | 269.815 |
 | ss_wcs_cold | ss | wcs | wcs | 1.08 | -40 | 88.4809 | 95.0361 | 253.774 |
 | ff_bcs_hot | ff | bcs | bcs | 1.32 | 125 | 94.0162 | 112.172 | 299.774 |
-| ff_wcs_hot | ff | wcs | wcs | 1.08 | 125 | 66.659 | 75.7087 | 207.155 |
-| ss_bcs_cold | ss | bcs | bcs | 1.32 | -40 | 118.214 | 139.756 | 357.439 |
+| ff_wcs_hot | ff | wcs | wcs | 1.08 | 125 | 66.6591 | 75.7087 | 207.155 |
+| ss_bcs_cold | ss | bcs | bcs | 1.32 | -40 | 117.441 | 139.756 | 357.439 |
 | sf | sf | typ | typ | 1.2 | 27 | 92.8815 | 101.55 | 283.23 |
 | fs | fs | typ | typ | 1.2 | 27 | 87.3956 | 100.194 | 256.753 |
 
